@@ -1,0 +1,43 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test check convert clean
+
+all: netlists rtl
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# LOGIC
+rtl: build/icarus/sacora_cosim.vvp
+
+build/icarus/sacora_cosim.vvp: rtl/sacora_cal.sv benches/sacora_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sacora.toml
+	@echo "--- signoff/pending"; cat signoff/pending
+
+# MAIN JOB
+convert: all
+	signoff sim signoff/sacora.toml convert --corner tt
+
+clean:
+	rm -rf build
+
+-include mk/*.mk

@@ -1,0 +1,202 @@
+"""The whole front end on transistors with the calibration logic: calibrate, then convert a ramp."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .waves import WaveError, crossings, read_wrdata, sample
+
+PERIOD = 100e-9
+RESET_CYCLES = 2
+RAMP_START_CYCLE = 84
+RAMP_POINTS = 128
+TAIL_CYCLES = 4
+LOGIC_OUTPUTS = ["CALHOLD", "F1EN", "F1D_1", "F1D_0", "F2EN", "F2D_1", "F2D_0"]
+SAVED = ["v(xfe.res1p)", "v(xfe.res1n)", "v(resp)", "v(resn)", "v(xfe.p1e)", "v(xfe.p2e)", "v(bclk)"]
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open|failed to")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def ramp_source():
+    """PWL text of both input pins: one ramp point per cycle, changed early in phase 1."""
+    positive, negative = ["0 0.6"], ["0 0.6"]
+    before = 0.0
+    for index, value in enumerate(measure.ramp_points(RAMP_POINTS)):
+        start = (RAMP_START_CYCLE + index) * PERIOD + 1e-9
+        for words, sign in ((positive, 1), (negative, -1)):
+            words.append(f"{start:.6e} {0.6 + sign * before / 2:.6f} {start + 0.5e-9:.6e} {0.6 + sign * value / 2:.6f}")
+        before = value
+    return " ".join(positive), " ".join(negative)
+
+
+def deck(root, header, netlist, stop):
+    positive, negative = ramp_source()
+    bits = " ".join(f"BIT{bit}" for bit in range(12))
+    digital_bits = " ".join(f"DB{bit}" for bit in range(12))
+    lines = [
+        "* convert",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/spice/sacora_fe.sp",
+        f".include {root}/benches/sacora_load3.sp",
+        f".include {root}/benches/sources.sp",
+        "",
+        "* CLOCK AND INPUT",
+        "vclk CLK_S 0 PULSE(0 {vdd} 0 0.2n 0.2n 49.8n 100n)",
+        "rclk CLK_S CLK 50",
+        f"vinp VINP_S 0 PWL({positive})",
+        f"vinn VINN_S 0 PWL({negative})",
+        "rinp VINP_S VINP 50",
+        "rinn VINN_S VINN 50",
+        "",
+        "* FRONT END AND STAGE-3 LOAD",
+        "xfe VDD 0 VINP VINN REFP REFN VCM IBIAS CLK " + " ".join(LOGIC_OUTPUTS),
+        "+ D1_1 D1_0 D2_1 D2_0 RESP RESN BCLK sacora_fe",
+        "xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3",
+        "",
+        "* BACK-END QUANTIZER",
+        "* 12 bits over 1.25 V differential, taken when BCLK falls.",
+        "bcode CODE 0 V = max(0, min(4095, floor((v(RESP) - v(RESN)) * 4096 / 1.25 + 2048)))",
+        *(f"bbit{bit} BIT{bit} 0 V = floor(v(CODE) / {2 ** bit}) - 2 * floor(v(CODE) / {2 ** (bit + 1)})" for bit in range(12)),
+        f"abits [{bits}] [{digital_bits}] bitbridge",
+        "abclk [BCLK] [DBCLK] clockbridge",
+        "abinv DBCLK DBCLKN inverter",
+        *(f"areg{bit} DB{bit} DBCLKN null null B{bit} null register" for bit in range(12)),
+        "",
+        "* CALIBRATION LOGIC",
+        f"vrst RST_A 0 PWL(0 0 {RESET_CYCLES * PERIOD + 20e-9:.4e} 0 {RESET_CYCLES * PERIOD + 20.1e-9:.4e} 1)",
+        "aclk [CLK] [DCLK] clockbridge",
+        "arst [RST_A] [DRST] bitbridge",
+        "vone ONE 0 1",
+        "aavg [0 0 ONE 0] [AVG3 AVG2 AVG1 AVG0] bitbridge",
+        "adec [D1_1 D1_0 D2_1 D2_0] [DD1_1 DD1_0 DD2_1 DD2_0] logicbridge",
+        "acal [DCLK DRST AVG3 AVG2 AVG1 AVG0 " + " ".join(f"B{bit}" for bit in range(11, -1, -1)) + " DD1_1 DD1_0 DD2_1 DD2_0]",
+        "+ [" + " ".join(f"L_{name}" for name in LOGIC_OUTPUTS) + " L_READY] null cosim",
+        "adrive [" + " ".join(f"L_{name}" for name in LOGIC_OUTPUTS) + "] [" + " ".join(f"A_{name}" for name in LOGIC_OUTPUTS) + "] drive",
+        "* Every logic output enters the front end through a kit buffer on transistors.",
+        *(f"xbuf_{name.lower()} {name} A_{name} VDD 0 sg13g2_buf_1" for name in LOGIC_OUTPUTS),
+        "",
+        ".model bitbridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)",
+        ".model clockbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        ".model logicbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        ".model inverter d_inverter(rise_delay=1p fall_delay=1p)",
+        ".model register d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+        ".model drive dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+        '.model cosim d_cosim(simulation="ivlng" sim_args=["./cosim.vvp"])',
+        "",
+        f".tran 0.1n {stop:.6e}",
+        ".save " + " ".join(SAVED),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata convert.txt " + " ".join(SAVED),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(root, folder):
+    vvp = root / "build/icarus/sacora_cosim.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing: run make rtl")
+    link = folder / "cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    stop = (RAMP_START_CYCLE + RAMP_POINTS + TAIL_CYCLES) * PERIOD
+    path = folder / "convert.sp"
+    path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "convert.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / "convert.log").read_text(errors="replace")
+    if done.returncode != 0 or ERRORS.search(text):
+        found = ERRORS.search(text)
+        raise BenchError(f"ngspice failed (exit {done.returncode}): {found[0] if found else 'see convert.log'}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def figures(folder):
+    waves = read_wrdata(folder / "convert.txt")
+    logic = measure.read_cosim_log(folder / "cosim.log")
+    time = waves["time"]
+    vin = measure.ramp_points(RAMP_POINTS)
+
+    # SAMPLING INSTANTS
+    first = RAMP_START_CYCLE * PERIOD
+    samples = crossings(time, waves["v(xfe.p1e)"], 0.5 * waves["v(xfe.p1e)"].max(), "fall")
+    samples = samples[(samples > first) & (samples < first + RAMP_POINTS * PERIOD)]
+    if samples.size != RAMP_POINTS:
+        raise BenchError(f"{samples.size} stage-1 samples in the ramp, not {RAMP_POINTS}")
+    stage2 = crossings(time, waves["v(xfe.p2e)"], 0.5 * waves["v(xfe.p2e)"].max(), "fall")
+    backend = crossings(time, waves["v(bclk)"], 0.5 * waves["v(bclk)"].max(), "fall")
+    res1_at = np.array([stage2[stage2 > instant][0] for instant in samples])
+    res2_at = np.array([backend[backend > instant][0] for instant in res1_at])
+    res1 = sample(time, waves["v(xfe.res1p)"] - waves["v(xfe.res1n)"], res1_at)
+    res2 = sample(time, waves["v(resp)"] - waves["v(resn)"], res2_at)
+
+    # LOGIC RECORDS
+    # The logic pairs B(k) with D1(k) and D2(k) on the first rising clock after B(k) was taken.
+    edges = logic["time_ns"] * 1e-9
+    rows = []
+    for instant in res2_at:
+        later = np.nonzero((edges > instant) & (edges < instant + PERIOD))[0]
+        if later.size != 1:
+            raise BenchError(f"{later.size} logic records follow the back-end sample at {instant * 1e9:.1f} ns")
+        rows.append(later[0])
+    rows = np.array(rows)
+    if not np.all(logic["ready"][rows] == 1):
+        raise BenchError(f"calibration was not done when the ramp began at cycle {RAMP_START_CYCLE}")
+    d1, d2, y = logic["d1"][rows], logic["d2"][rows], logic["y"][rows]
+    w1, w2 = logic["w1"][rows[-1]], logic["w2"][rows[-1]]
+    ready_ns = edges[np.nonzero(logic["ready"] == 1)[0][0]] * 1e9
+
+    # FIGURES
+    gain1, vdac1, _ = measure.fit_residue(vin, d1, res1)
+    gain2, vdac2, _ = measure.fit_residue(res1, d2, res2)
+    direct1, direct2 = measure.direct_weights(gain2, vdac1, vdac2)
+    return {
+        "cal_error_lsb": measure.cal_error_lsb(vin, y),
+        "weight1_error_pct": measure.weight_error_pct(w1, direct1),
+        "weight2_error_pct": measure.weight_error_pct(w2, direct2),
+        "gain1_error_pct": measure.gain_error_pct(gain1),
+        "gain2_error_pct": measure.gain_error_pct(gain2),
+        "weight1": w1,
+        "weight2": w2,
+        "weight1_direct": direct1,
+        "weight2_direct": direct2,
+        "vdac1_mv": vdac1 * 1e3,
+        "vdac2_mv": vdac2 * 1e3,
+        "ready_ns": ready_ns,
+    }
+
+
+def main():
+    root, folder = Path.cwd(), Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
+            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and cells")
+        seconds = simulate(root, folder)
+        found = figures(folder)
+    except (BenchError, WaveError, measure.MeasureError, OSError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+"""Reading ngspice waveforms and sampling them at clock edges."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveError(f"{path}: fewer than two rows of data")
+    names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names) or any(_is_number(name) for name in names):
+        raise WaveError(f"{path}: the first line is not a header of distinct names")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise WaveError(f"{path}:{number}: {len(words)} columns where the header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise WaveError(f"{path}:{number}: not a number in {' '.join(words)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: the first column does not rise")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _is_number(word):
+    try:
+        return math.isfinite(float(word))
+    except ValueError:
+        return False
+
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level, rising or falling, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise WaveError(f"edge is rise or fall, not {edge!r}")
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise WaveError("time and value need the same length, two points at least")
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if edge == "rise" else ~above[1:] & above[:-1])[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample(time, value, instants):
+    """Values at the given instants, by linear interpolation inside the record."""
+    time, value, instants = np.asarray(time, float), np.asarray(value, float), np.asarray(instants, float)
+    if time.shape != value.shape or time.size < 2:
+        raise WaveError("time and value need the same length, two points at least")
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise WaveError("an instant lies outside the record")
+    return np.interp(instants, time, value)
