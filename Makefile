@@ -8,12 +8,23 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test check convert clean
+.PHONY: all setup netlists rtl test convert clean
 
 all: netlists rtl
 
+# SET-UP
+# Python packages for the measurements and tests; the EDA tools and the PDK come with the machine image.
+setup:
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	@for tool in ngspice iverilog xschem signoff; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
+	done
+
 # SCHEMATICS
 netlists: $(NETLISTS)
+
+$(NETLISTS): | setup
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -28,13 +39,13 @@ build/icarus/sacora_cosim.vvp: rtl/sacora_cal.sv benches/sacora_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # TESTS
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/sacora.toml
 	@echo "--- signoff/pending"; cat signoff/pending
 
 # MAIN JOB
-convert: all
+convert: setup all
 	signoff sim signoff/sacora.toml convert --corner tt
 
 clean:

@@ -1,7 +1,5 @@
 * Loop gains of both stages in their amplify configuration
 
-.param vdd=1.2
-
 * SUPPLY AND REFERENCES
 vvdd VDD 0 {vdd}
 vcm_s VCM_S 0 0.6
@@ -13,11 +11,10 @@ crefp REFP 0 100p
 vrefn_s REFN_S 0 0.35
 rrefn REFN_S REFN 10
 crefn REFN 0 100p
-vhi HI 0 {vdd}
 
 * STAGE 1 IN ITS AMPLIFY PHASE
-* P2 is high: Cf closes around the opamp, Cs sits on VCM (decision 0), and stage 2 samples the output.
-.subckt amp1 VDD VSS VCM SUMP SUMN GP GN OUTP OUTN CFO CFC BNO BNC AP AN VCMI VBP0 VA0 VBN0
+* With P2 high, Cf closes around the opamp, Cs sits on VCM (decision 0) and stage 2 samples the output.
+.subckt amp1 VDD VSS VCM REFP REFN SUMP SUMN GP GN OUTP OUTN CFO CFC BNO BNC AP AN VCMI VBP0 VA0 VBN0
 iib VDD IBIAS 20u
 xbias VDD VSS IBIAS VBP VBN0 VA0 VBP0 VCMI sacora_bias
 xota VDD VSS GN GP OUTP OUTN AP AN BNO VBP CFO sacora_ota1
@@ -61,11 +58,9 @@ xpl2fn L2FN VSS OUTN VDD sg13_lv_pmos w=10u l=0.3u ng=2 m=1
 xml2tp T2P VDD VCMI VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xml2tn T2N VDD VCMI VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
-* two comparator inputs per side, 20 fF each
-xk1p OUTP VSS cap_cmim w=3.6u l=3.6u m=1
-xk2p OUTP VSS cap_cmim w=3.6u l=3.6u m=1
-xk1n OUTN VSS cap_cmim w=3.6u l=3.6u m=1
-xk2n OUTN VSS cap_cmim w=3.6u l=3.6u m=1
+* next-stage comparators, tracking with the latch in reset
+xkh VDD VSS OUTP OUTN REFP REFN VCM VSS VSS VDD QH QHB sacora_cmp
+xkl VDD VSS OUTP OUTN REFN REFP VCM VSS VSS VDD QL QLB sacora_cmp
 
 * wiring, 50 fF per side
 xwp OUTP VSS cap_cmim w=5.7u l=5.7u m=1
@@ -73,8 +68,8 @@ xwn OUTN VSS cap_cmim w=5.7u l=5.7u m=1
 .ends amp1
 
 * STAGE 2 IN ITS AMPLIFY PHASE
-* P1 is high. Half-scale capacitors and switches, loaded by the stage-3 sampling network.
-.subckt amp2 VDD VSS VCM SUMP SUMN GP GN OUTP OUTN CFO CFC BNO BNC AP AN VCMI VBP0 VA0 VBN0
+* With P1 high. Capacitors and switches are half scale, and the stage-3 sampling network is the load.
+.subckt amp2 VDD VSS VCM REFP REFN SUMP SUMN GP GN OUTP OUTN CFO CFC BNO BNC AP AN VCMI VBP0 VA0 VBN0
 iib VDD IBIAS 20u
 xbias VDD VSS IBIAS VBP VBN0 VA0 VBP0 VCMI sacora_bias
 xota VDD VSS GN GP OUTP OUTN AP AN BNO VBP CFO sacora_ota2
@@ -118,11 +113,9 @@ xpl3fn L3FN VSS OUTN VDD sg13_lv_pmos w=5u l=0.3u ng=1 m=1
 xml3tp T3P VDD VCMI VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 xml3tn T3N VDD VCMI VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 
-* two comparator inputs per side, 20 fF each
-xk1p OUTP VSS cap_cmim w=3.6u l=3.6u m=1
-xk2p OUTP VSS cap_cmim w=3.6u l=3.6u m=1
-xk1n OUTN VSS cap_cmim w=3.6u l=3.6u m=1
-xk2n OUTN VSS cap_cmim w=3.6u l=3.6u m=1
+* next-stage comparators, tracking with the latch in reset
+xkh VDD VSS OUTP OUTN REFP REFN VCM VSS VSS VDD QH QHB sacora_cmp
+xkl VDD VSS OUTP OUTN REFN REFP VCM VSS VSS VDD QL QLB sacora_cmp
 
 * wiring, 50 fF per side
 xwp OUTP VSS cap_cmim w=5.7u l=5.7u m=1
@@ -130,15 +123,15 @@ xwn OUTN VSS cap_cmim w=5.7u l=5.7u m=1
 .ends amp2
 
 * DC CLOSURE
-* The summing nodes and both CMFB control nodes hold charge only, so the operating point has no DC path
-* to them. Each is tied through 1 GH, open at every AC frequency of interest, to the level the switched-
-* capacitor circuit holds in its periodic steady state: VCMI for the summing nodes, and for a control node
-* the sensed common mode plus the charge held on the refresh capacitors (control reference minus sense
-* reference). The behavioural sources sit in the bench only and carry no AC.
+* The summing nodes and both CMFB control nodes hold charge only and have no DC path. Each is tied
+* through 1 GH, open at the frequencies of interest, to the level that the switched-capacitor circuit
+* holds in periodic steady state. That is VCMI for a summing node and, for a control node, the sensed
+* common mode plus the control reference minus the sense reference. The behavioural sources belong to
+* the bench and carry no AC.
 
 * DIFFERENTIAL LOOP, STAGE 1
-* Broken at the opamp gates: 1 GH from each summing node, the test signal through 1 F.
-x1d VDD 0 VCM S1DP S1DN G1DP G1DN O1DP O1DN C1D C1D B1D B1D A1DP A1DN VCMI1D VBP01D VA01D VBN01D amp1
+* Broken at the opamp gates by 1 GH from each summing node, with the test signal through 1 F.
+x1d VDD 0 VCM REFP REFN S1DP S1DN G1DP G1DN O1DP O1DN C1D C1D B1D B1D A1DP A1DN VCMI1D VBP01D VA01D VBN01D amp1
 l1dp S1DP G1DP 1G
 l1dn S1DN G1DN 1G
 l1dcp G1DP VCMI1D 1G
@@ -154,7 +147,7 @@ l1da B1D Q1DA 1G
 
 * OUTPUT COMMON-MODE LOOP, STAGE 1
 * Broken between the CMFB output and the load gates (VCMFB).
-x1o VDD 0 VCM S1OP S1ON S1OP S1ON O1OP O1ON C1OG C1OC B1O B1O A1OP A1ON VCMI1O VBP01O VA01O VBN01O amp1
+x1o VDD 0 VCM REFP REFN S1OP S1ON S1OP S1ON O1OP O1ON C1OG C1OC B1O B1O A1OP A1ON VCMI1O VBP01O VA01O VBN01O amp1
 l1ocp S1OP VCMI1O 1G
 l1ocn S1ON VCMI1O 1G
 l1o C1OC C1OG 1G
@@ -167,7 +160,7 @@ l1oa B1O Q1OA 1G
 
 * FIRST-STAGE COMMON-MODE LOOP, STAGE 1
 * Broken between the CMFB output and the load gates (VBN).
-x1a VDD 0 VCM S1AP S1AN S1AP S1AN O1AP O1AN C1A C1A B1AG B1AC A1AP A1AN VCMI1A VBP01A VA01A VBN01A amp1
+x1a VDD 0 VCM REFP REFN S1AP S1AN S1AP S1AN O1AP O1AN C1A C1A B1AG B1AC A1AP A1AN VCMI1A VBP01A VA01A VBN01A amp1
 l1acp S1AP VCMI1A 1G
 l1acn S1AN VCMI1A 1G
 l1a B1AC B1AG 1G
@@ -179,7 +172,7 @@ b1aa Q1AA 0 v = (v(A1AP) + v(A1AN)) / 2 + v(VBN01A) - v(VA01A)
 l1aa B1AG Q1AA 1G
 
 * DIFFERENTIAL LOOP, STAGE 2
-x2d VDD 0 VCM S2DP S2DN G2DP G2DN O2DP O2DN C2D C2D B2D B2D A2DP A2DN VCMI2D VBP02D VA02D VBN02D amp2
+x2d VDD 0 VCM REFP REFN S2DP S2DN G2DP G2DN O2DP O2DN C2D C2D B2D B2D A2DP A2DN VCMI2D VBP02D VA02D VBN02D amp2
 l2dp S2DP G2DP 1G
 l2dn S2DN G2DN 1G
 l2dcp G2DP VCMI2D 1G
@@ -194,7 +187,7 @@ b2da Q2DA 0 v = (v(A2DP) + v(A2DN)) / 2 + v(VBN02D) - v(VA02D)
 l2da B2D Q2DA 1G
 
 * OUTPUT COMMON-MODE LOOP, STAGE 2
-x2o VDD 0 VCM S2OP S2ON S2OP S2ON O2OP O2ON C2OG C2OC B2O B2O A2OP A2ON VCMI2O VBP02O VA02O VBN02O amp2
+x2o VDD 0 VCM REFP REFN S2OP S2ON S2OP S2ON O2OP O2ON C2OG C2OC B2O B2O A2OP A2ON VCMI2O VBP02O VA02O VBN02O amp2
 l2ocp S2OP VCMI2O 1G
 l2ocn S2ON VCMI2O 1G
 l2o C2OC C2OG 1G
@@ -206,7 +199,7 @@ b2oa Q2OA 0 v = (v(A2OP) + v(A2ON)) / 2 + v(VBN02O) - v(VA02O)
 l2oa B2O Q2OA 1G
 
 * FIRST-STAGE COMMON-MODE LOOP, STAGE 2
-x2a VDD 0 VCM S2AP S2AN S2AP S2AN O2AP O2AN C2A C2A B2AG B2AC A2AP A2AN VCMI2A VBP02A VA02A VBN02A amp2
+x2a VDD 0 VCM REFP REFN S2AP S2AN S2AP S2AN O2AP O2AN C2A C2A B2AG B2AC A2AP A2AN VCMI2A VBP02A VA02A VBN02A amp2
 l2acp S2AP VCMI2A 1G
 l2acn S2AN VCMI2A 1G
 l2a B2AC B2AG 1G
@@ -216,6 +209,23 @@ b2ao Q2AO 0 v = (v(O2AP) + v(O2AN)) / 2 + v(VBP02A) - v(VCM)
 l2ao C2A Q2AO 1G
 b2aa Q2AA 0 v = (v(A2AP) + v(A2AN)) / 2 + v(VBN02A) - v(VA02A)
 l2aa B2AG Q2AA 1G
+
+* OPERATING POINT
+* The comparator input gates hold only charge while they track, so every node gets a 1 TOhm shunt. The
+* operating point also needs a start near the real one, since gmin and source stepping fail without it.
+.option rshunt=1e12
+.nodeset v(S1DP)=0.45 v(S1DN)=0.45 v(G1DP)=0.45 v(G1DN)=0.45 v(O1DP)=0.6 v(O1DN)=0.6
+.nodeset v(C1D)=0.7 v(B1D)=0.55 v(A1DP)=0.45 v(A1DN)=0.45
+.nodeset v(S1OP)=0.45 v(S1ON)=0.45 v(O1OP)=0.6 v(O1ON)=0.6
+.nodeset v(C1OG)=0.7 v(C1OC)=0.7 v(B1O)=0.55 v(A1OP)=0.45 v(A1ON)=0.45
+.nodeset v(S1AP)=0.45 v(S1AN)=0.45 v(O1AP)=0.6 v(O1AN)=0.6
+.nodeset v(C1A)=0.7 v(B1AG)=0.55 v(B1AC)=0.55 v(A1AP)=0.45 v(A1AN)=0.45
+.nodeset v(S2DP)=0.45 v(S2DN)=0.45 v(G2DP)=0.45 v(G2DN)=0.45 v(O2DP)=0.6 v(O2DN)=0.6
+.nodeset v(C2D)=0.7 v(B2D)=0.55 v(A2DP)=0.45 v(A2DN)=0.45
+.nodeset v(S2OP)=0.45 v(S2ON)=0.45 v(O2OP)=0.6 v(O2ON)=0.6
+.nodeset v(C2OG)=0.7 v(C2OC)=0.7 v(B2O)=0.55 v(A2OP)=0.45 v(A2ON)=0.45
+.nodeset v(S2AP)=0.45 v(S2AN)=0.45 v(O2AP)=0.6 v(O2AN)=0.6
+.nodeset v(C2A)=0.7 v(B2AG)=0.55 v(B2AC)=0.55 v(A2AP)=0.45 v(A2AN)=0.45
 
 .control
 op

@@ -23,15 +23,15 @@ xfe VDD 0 VINP VINN REFP REFN VCM IBIAS CLK 0 0 0 0 0 0 0
 vdd3 VDD3 0 {vdd}
 xs3 VDD3 0 RESP RESN REFP REFN VCM BCLK sacora_load3
 
-.tran 0.1n 3.52u
+.tran 1n 2.52u
 .save v(VDD) i(vdd) v(REFP) i(vrefp) v(REFN) i(vrefn) v(VCM) i(vvcm)
 
 .control
 run
 let psupply = -v(VDD) * i(vdd)
 let preference = -0.85 * i(vrefp) - 0.35 * i(vrefn) - 0.6 * i(vvcm)
-meas tran supply_avg avg psupply from=2.5u to=3.5u
-meas tran reference_avg avg preference from=2.5u to=3.5u
+meas tran supply_avg avg psupply from=1.5u to=2.5u
+meas tran reference_avg avg preference from=1.5u to=2.5u
 let power_mw = (supply_avg + reference_avg + 1.2 * 20u) * 1000
 print power_mw
 let reference_mw = reference_avg * 1000

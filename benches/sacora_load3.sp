@@ -33,7 +33,15 @@ xmrfp BFP SWB VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 xmrsn BSN SWB VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 xmrfn BFN SWB VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 
-* COMPARATORS
-xcmph VDD VSS INP INN REFP REFN VCM BD1 BD1 SW QH QHB sacora_cmp
-xcmpl VDD VSS INP INN REFN REFP VCM BD1 BD1 SW QL QLB sacora_cmp
+* COMPARATOR INPUTS
+* Stage 3's two comparators load the residue with their input capacitors (about 25 fF per side each)
+* while the stage tracks. Their latches and logic carry no load, so they are left out.
+xcip VCM BCP cap_cmim w=5.6u l=5.6u m=1
+xcin VCM BCN cap_cmim w=5.6u l=5.6u m=1
+xmcp BCP SW INP VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xmcn BCN SW INN VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xpcp BCP SWB INP VDD sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+xpcn BCN SWB INN VDD sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+xmrp BCP SWB VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+xmrn BCN SWB VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 .ends sacora_load3

@@ -30,19 +30,19 @@ xmdac VDD 0 VINP VINN REFP REFN VCM VCMI OUTP OUTN SUMP SUMN
 .save v(VINP_S) v(xmdac.bsp) v(VINN_S) v(xmdac.bsn)
 
 * DELAY AT FIVE LEVELS, BOTH SLOPES
-.meas tran rise36 trig v(VINP_S) val=0.36 rise=2 targ v(xmdac.bsp) val=0.36 rise=2
-.meas tran rise48 trig v(VINP_S) val=0.48 rise=2 targ v(xmdac.bsp) val=0.48 rise=2
-.meas tran rise60 trig v(VINP_S) val=0.60 rise=2 targ v(xmdac.bsp) val=0.60 rise=2
-.meas tran rise72 trig v(VINP_S) val=0.72 rise=2 targ v(xmdac.bsp) val=0.72 rise=2
-.meas tran rise84 trig v(VINP_S) val=0.84 rise=2 targ v(xmdac.bsp) val=0.84 rise=2
-.meas tran fall36 trig v(VINP_S) val=0.36 fall=2 targ v(xmdac.bsp) val=0.36 fall=2
-.meas tran fall48 trig v(VINP_S) val=0.48 fall=2 targ v(xmdac.bsp) val=0.48 fall=2
-.meas tran fall60 trig v(VINP_S) val=0.60 fall=2 targ v(xmdac.bsp) val=0.60 fall=2
-.meas tran fall72 trig v(VINP_S) val=0.72 fall=2 targ v(xmdac.bsp) val=0.72 fall=2
-.meas tran fall84 trig v(VINP_S) val=0.84 fall=2 targ v(xmdac.bsp) val=0.84 fall=2
-
+* After 151 ns the input rises through every level once, then falls through every level once.
 .control
 run
+meas tran rise36 trig v(VINP_S) val=0.36 td=151n rise=1 targ v(xmdac.bsp) val=0.36 td=151n rise=1
+meas tran rise48 trig v(VINP_S) val=0.48 td=151n rise=1 targ v(xmdac.bsp) val=0.48 td=151n rise=1
+meas tran rise60 trig v(VINP_S) val=0.60 td=151n rise=1 targ v(xmdac.bsp) val=0.60 td=151n rise=1
+meas tran rise72 trig v(VINP_S) val=0.72 td=151n rise=1 targ v(xmdac.bsp) val=0.72 td=151n rise=1
+meas tran rise84 trig v(VINP_S) val=0.84 td=151n rise=1 targ v(xmdac.bsp) val=0.84 td=151n rise=1
+meas tran fall36 trig v(VINP_S) val=0.36 td=151n fall=1 targ v(xmdac.bsp) val=0.36 td=151n fall=1
+meas tran fall48 trig v(VINP_S) val=0.48 td=151n fall=1 targ v(xmdac.bsp) val=0.48 td=151n fall=1
+meas tran fall60 trig v(VINP_S) val=0.60 td=151n fall=1 targ v(xmdac.bsp) val=0.60 td=151n fall=1
+meas tran fall72 trig v(VINP_S) val=0.72 td=151n fall=1 targ v(xmdac.bsp) val=0.72 td=151n fall=1
+meas tran fall84 trig v(VINP_S) val=0.84 td=151n fall=1 targ v(xmdac.bsp) val=0.84 td=151n fall=1
 let delays = vector(10)
 let delays[0] = rise36
 let delays[1] = rise48

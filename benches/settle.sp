@@ -8,8 +8,8 @@
 
 * LENGTHENED PHASE
 vclk CLK_S 0 PULSE(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
-* The clock runs normally, then stays low from 2.35 us to 3.4 us: one amplify phase of about 1 us.
-vgate GATE 0 PWL(0 1 2.352u 1 2.353u 0 3.352u 0 3.353u 1)
+* The clock runs normally, then stays low from 1.85 us to 2.9 us: one amplify phase of about 1 us.
+vgate GATE 0 PWL(0 1 1.852u 1 1.853u 0 2.852u 0 2.853u 1)
 bclk CLK_L 0 V = v(CLK_S) * v(GATE)
 rclkl CLK_L CLK_D 50
 xclk VDD 0 CLK_D P1 P1B P1E P1EB P2 P2B P2E P2EB BCLK sacora_clkgen
@@ -29,15 +29,16 @@ xs2 VDD 0 RES1P RES1N REFP REFN VCM VCMI RESP RESN
 + P1 P1B P2 P2B P2E P2EB 0 0 0 D2_1 D2_0 VBP VBN0 VA0 VBP0 sacora_stage2
 xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3
 
-.tran 0.1n 3.42u
+.tran 1n 2.92u
 .save v(RES1P) v(RES1N) v(P2) v(CLK_D)
 
 .control
 run
-meas tran tamp when v(P2)=0.6 rise=last from=2.2u to=2.3u
+let residue = v(RES1P) - v(RES1N)
+meas tran tamp when v(P2)=0.6 rise=last from=1.7u to=1.8u
 let t40 = tamp + 40n
-meas tran r40 find v(RES1P,RES1N) at=$&t40
-meas tran rlong find v(RES1P,RES1N) at=3.39u
+meas tran r40 find residue at=$&t40
+meas tran rlong find residue at=2.89u
 let residue_error_mv = abs(r40 - rlong) * 1000
 print residue_error_mv
 let residue_mv = rlong * 1000

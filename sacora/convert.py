@@ -14,9 +14,9 @@ from .waves import WaveError, crossings, read_wrdata, sample
 
 PERIOD = 100e-9
 RESET_CYCLES = 2
-RAMP_START_CYCLE = 84
+RAMP_START_CYCLE = 80
 RAMP_POINTS = 128
-TAIL_CYCLES = 4
+TAIL_CYCLES = 3
 LOGIC_OUTPUTS = ["CALHOLD", "F1EN", "F1D_1", "F1D_0", "F2EN", "F2D_1", "F2D_0"]
 SAVED = ["v(xfe.res1p)", "v(xfe.res1n)", "v(resp)", "v(resn)", "v(xfe.p1e)", "v(xfe.p2e)", "v(bclk)"]
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open|failed to")
@@ -46,6 +46,8 @@ def deck(root, header, netlist, stop):
         "* convert",
         f".include {header}",
         f".include {netlist}",
+        "* Kit cells used above the leaf cells and by the bench's buffers.",
+        f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".include {root}/spice/sacora_fe.sp",
         f".include {root}/benches/sacora_load3.sp",
         f".include {root}/benches/sources.sp",
@@ -64,8 +66,15 @@ def deck(root, header, netlist, stop):
         "xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3",
         "",
         "* BACK-END QUANTIZER",
-        "* 12 bits over 1.25 V differential, taken when BCLK falls.",
-        "bcode CODE 0 V = max(0, min(4095, floor((v(RESP) - v(RESN)) * 4096 / 1.25 + 2048)))",
+        "* 12 bits over 1.25 V differential, taken when BCLK falls. The bench's track-and-hold follows the",
+        "* residue only for the last 2.5 ns before that edge: a quantizer fed the moving residue toggles its",
+        "* bits thousands of times a cycle, and each toggle cuts the analog time step.",
+        "eresidue RESIDUE 0 RESP RESN 1",
+        "vwindow WINDOW 0 PULSE(0 1 47n 0.1n 0.1n 2.4n 100n)",
+        "strack RESIDUE HELD WINDOW 0 track",
+        "chold HELD 0 1p",
+        ".model track sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
+        "bcode CODE 0 V = max(0, min(4095, floor(v(HELD) * 4096 / 1.25 + 2048)))",
         *(f"bbit{bit} BIT{bit} 0 V = floor(v(CODE) / {2 ** bit}) - 2 * floor(v(CODE) / {2 ** (bit + 1)})" for bit in range(12)),
         f"abits [{bits}] [{digital_bits}] bitbridge",
         "abclk [BCLK] [DBCLK] clockbridge",
@@ -93,7 +102,7 @@ def deck(root, header, netlist, stop):
         ".model drive dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         '.model cosim d_cosim(simulation="ivlng" sim_args=["./cosim.vvp"])',
         "",
-        f".tran 0.1n {stop:.6e}",
+        f".tran 1n {stop:.6e}",
         ".save " + " ".join(SAVED),
         ".control",
         "set wr_singlescale",

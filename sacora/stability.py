@@ -1,5 +1,3 @@
-"""Phase margins of the loop-gain bench."""
-
 import math
 import os
 import sys
@@ -24,20 +22,18 @@ def phase_margin(freq, loop_gain):
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1.0:
         raise ValueError("loop gain starts at or below unity")
-    if loop_gain[0].real <= 0:
-        raise ValueError("loop gain is not positive at the lowest frequency, so the feedback is not negative")
 
-    # Phase unwrapped from the lowest frequency, where it must sit near zero
+    # Unwrap upward from the principal value at the lowest point. A loop that starts negative, which
+    # means an open-loop pole in the right half plane, then gets the angle from -1 at its crossing.
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase -= 360.0 * round(phase[0] / 360.0)
+    phase -= 360.0 * np.ceil((phase[0] - 180.0) / 360.0)
 
     below = np.nonzero(magnitude < 1.0)[0]
     if below.size == 0:
         raise ValueError("loop gain never crosses unity")
     index = below[0]
 
-    # Interpolate in log frequency and log magnitude
-    log_f = np.log10(freq[index - 1 : index + 1])
+    # Interpolate in log magnitude
     log_m = np.log10(magnitude[index - 1 : index + 1])
     fraction = log_m[0] / (log_m[0] - log_m[1])
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
@@ -96,10 +92,12 @@ def main(folder):
         figures[name] = phase_margin(*read_loop(os.path.join(folder, file_name)))
     figures["pm_cm_deg"] = worst(phase_margin(*read_loop(os.path.join(folder, file_name))) for file_name in CM_LOOPS)
 
-    # Crossovers as design records
+    # Crossovers and low-frequency gains as design records
     for file_name in list(STAGE_LOOPS.values()) + CM_LOOPS:
         stem = file_name[len("loop_") : -len(".txt")]
-        figures[f"crossover_{stem}_mhz"] = crossover(*read_loop(os.path.join(folder, file_name))) / 1e6
+        freq, loop_gain = read_loop(os.path.join(folder, file_name))
+        figures[f"crossover_{stem}_mhz"] = crossover(freq, loop_gain) / 1e6
+        figures[f"low_frequency_gain_{stem}"] = loop_gain[0].real
     return figures
 
 

@@ -45,15 +45,16 @@ xmtp SUMP P1E VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 xmtn SUMN P1E VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 
 * INPUT SWITCHES
-* 10/20 um at L = 0.3 um keeps R*C near 0.17 ns per 0.5 pF at tt; the halo lowers VT at this length.
-xmisp BSP SWIN VINP VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
-xpisp BSP SWINB VINP VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
-xmifp BFP SWIN VINP VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
-xpifp BFP SWINB VINP VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
-xmisn BSN SWIN VINN VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
-xpisn BSN SWINB VINN VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
-xmifn BFN SWIN VINN VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
-xpifn BFN SWINB VINN VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
+* 20/60 um at L = 0.3 um holds the tracking delay's spread over the input range to 0.1 ns at tt. The PMOS
+* is three times wider because the delay peaks above mid-rail, where the NMOS fades first.
+xmisp BSP SWIN VINP VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xpisp BSP SWINB VINP VDD sg13_lv_pmos w=60u l=0.3u ng=12 m=1
+xmifp BFP SWIN VINP VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xpifp BFP SWINB VINP VDD sg13_lv_pmos w=60u l=0.3u ng=12 m=1
+xmisn BSN SWIN VINN VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xpisn BSN SWINB VINN VDD sg13_lv_pmos w=60u l=0.3u ng=12 m=1
+xmifn BFN SWIN VINN VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xpifn BFN SWINB VINN VDD sg13_lv_pmos w=60u l=0.3u ng=12 m=1
 
 * CALIBRATION HOLD SWITCHES
 * Small: the held level is DC and settles within 2 ns.
@@ -88,8 +89,11 @@ xpdzn BSN SZB VCM VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 xmdnn BSN SN REFP VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
 xpdnn BSN SNB REFP VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
 
-* OUTPUT RESET
-* Shorts the outputs while the stage samples, so the amplify phase starts from zero and not from a rail.
-xmrst OUTP P1 OUTN VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
-xprst OUTP P1B OUTN VDD sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+* OPAMP RESET
+* Shorts the outputs and the first-stage outputs while the stage samples, so every amplify phase starts
+* from zero. Shorting the outputs alone leaves the second stage driven by the charge held on AP/AN, and the
+* next residue then remembers the last one.
+xmrst OUTP P1 OUTN VSS sg13_lv_nmos w=8u l=0.3u ng=2 m=1
+xprst OUTP P1B OUTN VDD sg13_lv_pmos w=16u l=0.3u ng=4 m=1
+xmrsa AP P1 AN VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 .ends sacora_mdac1

@@ -57,7 +57,8 @@ xpdzn BSN SZB VCM VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
 xmdnn BSN SN REFP VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1
 xpdnn BSN SNB REFP VDD sg13_lv_pmos w=10u l=0.3u ng=2 m=1
 
-* OUTPUT RESET
-xmrst OUTP P2 OUTN VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
-xprst OUTP P2B OUTN VDD sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+* OPAMP RESET
+xmrst OUTP P2 OUTN VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+xprst OUTP P2B OUTN VDD sg13_lv_pmos w=8u l=0.3u ng=2 m=1
+xmrsa AP P2 AN VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 .ends sacora_mdac2

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {INPUT MIRROR} -40 -160 0 0 0.3 0.3 {}
-T {NMOS OUTPUTS} 560 -160 0 0 0.3 0.3 {}
+T {TAIL REPLICA} 560 -160 0 0 0.3 0.3 {}
+T {SECOND-STAGE REPLICA} 860 -160 0 0 0.3 0.3 {}
 T {REPLICAS FROM VBP} 1160 -560 0 0 0.3 0.3 {}
-T {VCMI} 2060 -560 0 0 0.3 0.3 {}
+T {VCMI} 2060 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 20 -60 0 0 {name=RCAS w=0.5e-6 l=23.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -90 0 1 {name=p1 lab=IBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=p2 lab=NG}
@@ -33,28 +34,26 @@ C {lab_pin.sym} 620 270 0 1 {name=p15 lab=NS1}
 C {lab_pin.sym} 580 300 0 0 {name=p16 lab=NG}
 C {lab_pin.sym} 620 330 0 1 {name=p17 lab=VSS}
 C {lab_pin.sym} 620 300 0 1 {name=p18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MNC2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MN3R l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=p19 lab=VBP0}
-C {lab_pin.sym} 880 100 0 0 {name=p20 lab=IBIAS}
-C {lab_pin.sym} 920 130 0 1 {name=p21 lab=NS2}
+C {lab_pin.sym} 880 100 0 0 {name=p20 lab=VA0}
+C {lab_pin.sym} 920 130 0 1 {name=p21 lab=VSS}
 C {lab_pin.sym} 920 100 0 1 {name=p22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MNB2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=p23 lab=NS2}
-C {lab_pin.sym} 880 300 0 0 {name=p24 lab=NG}
-C {lab_pin.sym} 920 330 0 1 {name=p25 lab=VSS}
-C {lab_pin.sym} 920 300 0 1 {name=p26 lab=VSS}
+T {M3 copy on VA0 feeds the M4 copy,
+so VBP0 carries the second-stage current density} 940 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=p27 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=p28 lab=VBP}
 C {lab_pin.sym} 620 -170 0 1 {name=p29 lab=VBP}
 C {lab_pin.sym} 620 -200 0 1 {name=p30 lab=VDD}
 T {tail replica, 1 uA/um} 640 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPR l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPR l=0.5u w=8.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=p31 lab=VDD}
 C {lab_pin.sym} 880 -200 0 0 {name=p32 lab=VBP0}
 C {lab_pin.sym} 920 -170 0 1 {name=p33 lab=VBP0}
 C {lab_pin.sym} 920 -200 0 1 {name=p34 lab=VDD}
-T {M4 replica, 2.5 uA/um} 940 -260 0 0 0.2 0.2 {}
+T {M4 replica, 6 % wide to offset
+the higher VDS on MN3R} 940 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MPA l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=p35 lab=VDD}
 C {lab_pin.sym} 1180 -400 0 0 {name=p36 lab=VBP}
@@ -71,26 +70,33 @@ C {lab_pin.sym} 1620 -430 0 1 {name=p43 lab=VDD}
 C {lab_pin.sym} 1580 -400 0 0 {name=p44 lab=VBP}
 C {lab_pin.sym} 1620 -370 0 1 {name=p45 lab=VBN0}
 C {lab_pin.sym} 1620 -400 0 1 {name=p46 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MNR1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MNR1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=p47 lab=VBN0}
 C {lab_pin.sym} 1580 -200 0 0 {name=p48 lab=VBN0}
 C {lab_pin.sym} 1620 -170 0 1 {name=p49 lab=XR}
 C {lab_pin.sym} 1620 -200 0 1 {name=p50 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNR2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNR2 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=p51 lab=XR}
 C {lab_pin.sym} 1580 0 0 0 {name=p52 lab=VBN0}
 C {lab_pin.sym} 1620 30 0 1 {name=p53 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=p54 lab=VSS}
 T {M1/M2 stack replica at 20 uA} 1640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -400 0 0 {name=MPC l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -430 0 1 {name=p55 lab=VDD}
-C {lab_pin.sym} 2080 -400 0 0 {name=p56 lab=VBP}
-C {lab_pin.sym} 2120 -370 0 1 {name=p57 lab=VCMI}
-C {lab_pin.sym} 2120 -400 0 1 {name=p58 lab=VDD}
-C {sg13g2_pr/rppd.sym} 2120 -200 0 0 {name=RCMI w=0.5e-6 l=29e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2120 -230 0 1 {name=p59 lab=VCMI}
-C {lab_pin.sym} 2120 -170 0 1 {name=p60 lab=VSS}
-T {15 k for 0.3 V at 20 uA} 2160 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 -460 0 0 {name=RTOP w=0.5e-6 l=23.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 -490 0 1 {name=p55 lab=VDD}
+C {lab_pin.sym} 2120 -430 0 1 {name=p56 lab=TR}
+T {12.5 k, 0.25 V across the tail} 2160 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MPI l=1.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=p57 lab=TR}
+C {lab_pin.sym} 2080 -300 0 0 {name=p58 lab=VCMI}
+C {lab_pin.sym} 2120 -270 0 1 {name=p59 lab=VCMI}
+C {lab_pin.sym} 2120 -300 0 1 {name=p60 lab=TR}
+T {input pair replica, 0.67 uA/um} 2160 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MNSK l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -130 0 1 {name=p79 lab=VCMI}
+C {lab_pin.sym} 2080 -100 0 0 {name=p80 lab=NG}
+C {lab_pin.sym} 2120 -70 0 1 {name=p81 lab=VSS}
+C {lab_pin.sym} 2120 -100 0 1 {name=p82 lab=VSS}
+T {no cascode, VCMI is 0.31 V at ss_cold} 2160 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -200 0 0 {name=CDCMI model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -230 0 1 {name=p61 lab=VCMI}
 C {lab_pin.sym} 2400 -170 0 1 {name=p62 lab=VSS}

@@ -14,70 +14,72 @@ C {lab_pin.sym} -20 -400 0 0 {name=p2 lab=VBP}
 C {lab_pin.sym} 20 -370 0 1 {name=p3 lab=TAIL}
 C {lab_pin.sym} 20 -400 0 1 {name=p4 lab=VDD}
 T {1 uA/um, low VDS at ss_cold} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MINP l=0.7u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MINP l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=p5 lab=TAIL}
 C {lab_pin.sym} -220 -200 0 0 {name=p6 lab=INP}
 C {lab_pin.sym} -180 -170 0 1 {name=p7 lab=AP}
 C {lab_pin.sym} -180 -200 0 1 {name=p8 lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MINN l=0.7u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MINN l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p9 lab=TAIL}
 C {lab_pin.sym} 180 -200 0 0 {name=p10 lab=INN}
 C {lab_pin.sym} 220 -170 0 1 {name=p11 lab=AN}
 C {lab_pin.sym} 220 -200 0 1 {name=p12 lab=TAIL}
-T {weak inversion for gm, small gate area for feedback factor
+T {0.7 uA/um for gm, L = 1.5 um for output resistance
 own well on TAIL for headroom} -380 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1P l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1P l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=p13 lab=AP}
 C {lab_pin.sym} -220 0 0 0 {name=p14 lab=VBN}
 C {lab_pin.sym} -180 30 0 1 {name=p15 lab=XP}
 C {lab_pin.sym} -180 0 0 1 {name=p16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2P l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2P l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 170 0 1 {name=p17 lab=XP}
 C {lab_pin.sym} -220 200 0 0 {name=p18 lab=VBN}
 C {lab_pin.sym} -180 230 0 1 {name=p19 lab=VSS}
 C {lab_pin.sym} -180 200 0 1 {name=p20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1N l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1N l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=p21 lab=AN}
 C {lab_pin.sym} 180 0 0 0 {name=p22 lab=VBN}
 C {lab_pin.sym} 220 30 0 1 {name=p23 lab=XN}
 C {lab_pin.sym} 220 0 0 1 {name=p24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2N l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2N l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p25 lab=XN}
 C {lab_pin.sym} 180 200 0 0 {name=p26 lab=VBN}
 C {lab_pin.sym} 220 230 0 1 {name=p27 lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=p28 lab=VSS}
-T {M1 wide for low VDS drop} 260 -10 0 0 0.2 0.2 {}
-T {M2 narrow and long so XP/XN sit near 0.27 V
-and the stack keeps its output resistance} 260 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4P l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1 wide, in weak inversion, saturated at 0.24 V} 260 -10 0 0 0.2 0.2 {}
+T {M2 narrow so XP/XN sit near 0.21 V
+and the stack keeps its output resistance
+1.5 um fingers as in the bias replica} 260 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4P l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=p29 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=p30 lab=VCMFB}
 C {lab_pin.sym} 620 -170 0 1 {name=p31 lab=OUTP}
 C {lab_pin.sym} 620 -200 0 1 {name=p32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M4N l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M4N l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=p33 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=p34 lab=VCMFB}
 C {lab_pin.sym} 1020 -170 0 1 {name=p35 lab=OUTN}
 C {lab_pin.sym} 1020 -200 0 1 {name=p36 lab=VDD}
 T {2.5 uA/um, 0.35 V VSD at the top of the swing} 660 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M3P l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M3P l=1u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=p37 lab=OUTP}
 C {lab_pin.sym} 580 200 0 0 {name=p38 lab=AP}
 C {lab_pin.sym} 620 230 0 1 {name=p39 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=p40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M3N l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M3N l=1u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=p41 lab=OUTN}
 C {lab_pin.sym} 980 200 0 0 {name=p42 lab=AN}
 C {lab_pin.sym} 1020 230 0 1 {name=p43 lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=p44 lab=VSS}
-T {200 uA each, L = 1 um for gain} 660 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CCP model=cap_cmim w=19.94e-6 l=19.94e-6 m=1 spiceprefix=X}
+T {200 uA each, L = 1 um for gain
+2.4 um fingers as in the bias replica} 660 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CCP model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=p45 lab=OUTP}
 C {lab_pin.sym} 800 30 0 1 {name=p46 lab=XP}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCN model=cap_cmim w=19.94e-6 l=19.94e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCN model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=p47 lab=OUTN}
 C {lab_pin.sym} 1200 30 0 1 {name=p48 lab=XN}
-T {0.6 pF, sets the unity-gain frequency with the input gm} 840 40 0 0 0.2 0.2 {}
+T {0.5 pF, half of OTA1} 840 40 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -600 0 0 {name=p49 lab=VDD}
 C {iopin.sym} -700 -570 0 0 {name=p50 lab=VSS}
 C {ipin.sym} -700 -540 0 0 {name=p51 lab=INP}

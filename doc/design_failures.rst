@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix, or why there is none yet. The figures come from the
+schematic.
+
+Whole-circuit simulation ten times slower than planned
+-------------------------------------------------------
+
+The plan budgeted the front end at about 37 s of CPU per simulated microsecond. The first whole-circuit run
+took about 600 s per microsecond, so convert would have needed three hours a corner.
+
+- The decks asked for a 0.1 ns print step, which ngspice also takes as the largest time step, so every quiet
+  stretch of a cycle was cut into 1000 steps. The benches now ask for 1 ns.
+- The bench's back-end quantizer computed its bits from the moving residue, and each bit toggle is a digital
+  event that cuts the analog step. A bench track-and-hold now follows the residue only in the last 2.5 ns
+  before BCLK falls.
+- Gear integration at reltol 1e-4 took three times as long as trapezoidal integration at 1e-3. At 1e-3 the
+  two methods gave the same settled residue within 10 uV on a 0.48 V step at tt. A comparison against 1e-4
+  was not conclusive, because the two runs started from different operating points. The configuration now
+  uses trapezoidal integration at 1e-3.
+- The stage-3 load carried two whole comparators. It now carries their input capacitors only.
+- What remains is about 22 s of CPU per cycle, set by the transistor count (about 870, of which more than
+  half are in the comparators, the decision logic and the clock generator) and by the fine steps that every
+  clock edge needs.
+
+Opamp DC gain below 70 dB
+-------------------------
+
+The plan asks for at least 70 dB of DC gain with at most 3 dB of droop over ±0.25 V per side. The opamps
+give 61.8 to 66.4 dB over the four corners, with 1.3 to 2.6 dB of droop (``make ota-gain``,
+``doc/ota_gain.rst``). The second stage is limited near 27 dB by the NMOS intrinsic gain at L = 1 um. A
+variant with longer input, cascode and second-stage devices reached 70.5 dB at tt but only 63.3 dB at
+ff_hot, with 60.5 degrees of margin there, so it was not taken. The weight rows at every corner will show
+whether the lower gain costs accuracy.
+
+Comparator threshold error and a wrong decision at ff_hot
+---------------------------------------------------------
+
+The first comparator met its threshold at tt without mismatch, but the 30-sample run at ss_cold gave
+54.9 mV worst against 40 mV. Just before the latch fires the capacitor network holds the right
+difference. The error is made at the decision, when the StrongARM's common-mode kick returns through
+bottom-plate switches of unequal impedance and part of it turns differential. At ff_hot one comparator
+also decided wrongly for a 0 V input, most likely through leakage on its floating gates, which sit slightly
+below VSS after the NMOS gate reset.
+
+Operating point of switched-capacitor nodes
+-------------------------------------------
+
+The common-mode feedback nodes and the summing nodes have no DC path, so ngspice's operating point failed
+with gmin and source stepping and fell back to a transient operating point, leaving the loops far from
+their working levels. The configuration now sets rshunt = 1e12, and the loop-gain bench closes its
+floating nodes through 1 GH inductors at DC only.
+
+Stage gain 2 % above two
+------------------------
+
+Before the reset was mended (next note), both stages' closed-loop gain and DAC step came out about 2 %
+high at tt (residue gain 2.036 in the offset bench, stage-2 DAC step 1670.5 back-end codes against
+1638.4). With the reset mended the settled residue of the settle bench fell from 489.0 to 476.6 mV for an
+ideal 480 mV, which points at the memory as the cause.
+
+Residue memory from a weak opamp reset
+--------------------------------------
+
+The first point of the transistor ramp, a 0.5 V step from the idle input, came out 161 back-end codes
+(about 12 LSB) off, while every later point stepped evenly by 107 codes. The outputs were shorted while a
+stage sampled, but the charge held on the first-stage outputs AP/AN kept the second stage driving, so each
+amplify phase started near the previous residue. A residue that depends on the one before is not a gain
+error and calibration cannot remove it. The reset now also shorts AP to AN, and the output short is four
+times wider. The settle bench, which had measured a step from a half-reset level, now sees the whole 0.48 V
+step and gives 1.17 mV 40 ns into the amplify phase at tt, against 0.5 mV. That slow component is not
+understood yet: the loop has 86 degrees of margin and a 64 MHz crossover, so linear settling alone would
+be complete long before 40 ns.
