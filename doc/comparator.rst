@@ -105,8 +105,8 @@ Three of the 30 samples exceed 40 mV, each through one search that ended far fro
 (for example ``trip_2l_mv`` = -60.9 mV). We have not separated mismatch offset from the memory
 effect below in those samples.
 
-Open issue
-----------
+Open problem
+------------
 
 The decisions near the threshold lean towards the previous decision. After a decision of one
 sign, an input 10 mV on the other side of the threshold can be decided with the old sign, while

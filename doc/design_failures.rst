@@ -20,9 +20,11 @@ took about 600 s per microsecond, so convert would have needed three hours a cor
   was not conclusive, because the two runs started from different operating points. The configuration now
   uses trapezoidal integration at 1e-3.
 - The stage-3 load carried two whole comparators. It now carries their input capacitors only.
-- What remains is about 22 s of CPU per cycle, set by the transistor count (about 870, of which more than
-  half are in the comparators, the decision logic and the clock generator) and by the fine steps that every
-  clock edge needs.
+- The comparator (74 to 37 transistors), the clock generator (124 to 68) and the decision logic (64 to 44)
+  were redrawn with fewer cells and no delay chains where none was needed.
+- What remains is about 15 s of CPU per cycle (3147 s for the 211 cycles of convert at tt), set by about
+  630 transistors and by the fine steps that every clock edge needs. A whole CI run takes 55 minutes on
+  8 cores, against the plan's 30.
 
 Opamp DC gain below 70 dB
 -------------------------
@@ -31,8 +33,9 @@ The plan asks for at least 70 dB of DC gain with at most 3 dB of droop over ±0.
 give 61.8 to 66.4 dB over the four corners, with 1.3 to 2.6 dB of droop (``make ota-gain``,
 ``doc/ota_gain.rst``). The second stage is limited near 27 dB by the NMOS intrinsic gain at L = 1 um. A
 variant with longer input, cascode and second-stage devices reached 70.5 dB at tt but only 63.3 dB at
-ff_hot, with 60.5 degrees of margin there, so it was not taken. The weight rows at every corner will show
-whether the lower gain costs accuracy.
+ff_hot, with 60.5 degrees of margin there, so it was not taken. The convert runs give weight errors of
+0.14 to 0.23 % against 0.1 %, with each digital weight below the weight fitted over the ramp. That is the
+sign and size that the review expected from weights measured at full swing on an opamp whose gain droops.
 
 Comparator threshold error and a wrong decision at ff_hot
 ---------------------------------------------------------
@@ -72,3 +75,38 @@ times wider. The settle bench, which had measured a step from a half-reset level
 step and gives 1.17 mV 40 ns into the amplify phase at tt, against 0.5 mV. That slow component is not
 understood yet: the loop has 86 degrees of margin and a 64 MHz crossover, so linear settling alone would
 be complete long before 40 ns.
+
+Slow settling with 1.2 pF of compensation
+-----------------------------------------
+
+With the opamp reset mended, the settle bench showed the residue approaching its final value with a
+single 6.6 ns time constant (24.7 mV off at 20 ns, 1.16 mV at 40 ns, 0.14 mV at 48 ns, tt), although the
+loop had 86 degrees of margin. Cc was more than the margin needed. At 0.6 pF the residue settled to
+0.007 mV but the margin fell to 58 degrees at tt and 49 at ff_hot. At 1.0 pF (0.5 pF in OTA2) the margin
+is 73.7 degrees or more at every corner, and settle meets 0.5 mV at tt, ss_cold and ff_hot (0.30, 0.17,
+0.37 mV). ss_hot, with the lowest crossover (58.8 MHz), still misses at 1.11 mV.
+
+Offset above 6 mV in two mismatch samples
+-----------------------------------------
+
+The 30-sample run at tt gave a worst input-referred offset of 7.21 mV, with two samples above 6 mV. The
+offset includes the opamp's input pair, the top-plate switches' charge injection and the capacitor
+mismatch. The input pair is 120/1.5 um, so its own offset is well under 6 mV, and the spread comes mostly
+from the switched parts. This has not been split up yet.
+
+Output common mode off by 15 to 23 mV after the reset change
+------------------------------------------------------------
+
+Since the opamp reset shorts AP to AN and the output short is wider, the start-up bench finds the output
+common mode at 0.615 V at tt and 0.623 V at ff_hot at the end of its 3 us, against 10 mV around 0.6 V.
+The likely cause is charge injection of the new reset switches into the common-mode loops, which the
+refresh capacitors then hold. It has not been confirmed.
+
+Time step failures with trapezoidal integration
+-----------------------------------------------
+
+At ss_cold the convert bench's operating point failed with "timestep too small", and at ss_hot the
+start-up bench stopped at 1.05 us with the same message on node refp. Both come from the change to
+trapezoidal integration at reltol 1e-3 made for speed, which the known trap on this machine warned of
+(gear at 1e-4 was the setting that helped). The threshold bench sets gear for itself for the same
+reason. A per-bench choice of gear where trapezoidal fails is the next step.

@@ -41,9 +41,9 @@ current densities and share one bias cell.
      - 20
      - 400 uA each
    * - CCP, CCN
-     - 28.2 x 28.2
+     - 25.75 x 25.75
      -
-     - 1.2 pF
+     - 1.0 pF
 
 The first-stage output level is set by the first-stage common-mode loop to
 VA0, a diode copy of M3 at its own current density. VBP0 comes from a copy of
@@ -121,10 +121,8 @@ benches/loopgain.sp breaks every loop of both stages in its amplify phase. The
 differential loop is broken at the opamp gates with the real Cs, Cf and switch
 devices, the next-stage sampling network and two comparators as load, and 50 fF
 of wiring per side. Each common-mode loop is broken at its control node (VCMFB
-or VBN). The figures were made with ``signoff sim signoff/sacora.toml loopgain
---corner C -j 1`` and the bench post step set to ``python3 -m
-sacora.stability``, which reads the loop gains that the deck writes into its run
-folder.
+or VBN). The bench's post step, ``python3 -m sacora.stability``, reads the loop
+gains that the deck writes into its run folder.
 
 .. list-table:: Loop gain (schematic)
    :header-rows: 1
@@ -135,25 +133,31 @@ folder.
      - pm_cm_deg
      - Stage-1 crossover (MHz)
    * - tt
-     - 86.0
-     - 85.2
-     - 113.1
-     - 64.3
+     - 80.5
+     - 79.2
+     - 112.0
+     - 77.3
    * - ss_cold
-     - 87.8
-     - 87.0
-     - 111.4
-     - 64.0
+     - 83.7
+     - 82.8
+     - 110.4
+     - 76.5
    * - ss_hot
-     - 88.4
-     - 87.5
-     - 114.7
-     - 49.3
+     - 83.5
+     - 82.1
+     - 113.5
+     - 58.8
    * - ff_hot
-     - 82.2
-     - 81.2
-     - 110.5
-     - 65.0
+     - 75.3
+     - 73.7
+     - 109.1
+     - 78.0
+
+These margins are with Cc = 1.0 pF (0.5 pF in OTA2), from the whole CI run of ``signoff run
+signoff/sacora.toml``. With the first
+choice of 1.2 pF the margins were 82 to 88 degrees, but the residue settled with a 6.6 ns time
+constant and missed 0.5 mV at 40 ns. With 0.6 pF it settled fully but kept only 58 degrees at tt
+and 49 degrees at ff_hot.
 
 The worst common-mode margin is always the first-stage loop. In the amplify
 phase the summing nodes float, so the output common mode returns to the input

@@ -92,7 +92,7 @@ xpdnn BSN SNB REFP VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
 * OPAMP RESET
 * Shorts the outputs and the first-stage outputs while the stage samples, so every amplify phase starts
 * from zero. Shorting the outputs alone leaves the second stage driven by the charge held on AP/AN, and the
-* next residue then remembers the last one.
+* next residue then remembers the last one. AP/AN sit near 0.45 V, so an NMOS alone shorts them.
 xmrst OUTP P1 OUTN VSS sg13_lv_nmos w=8u l=0.3u ng=2 m=1
 xprst OUTP P1B OUTN VDD sg13_lv_pmos w=16u l=0.3u ng=4 m=1
 xmrsa AP P1 AN VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1

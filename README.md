@@ -26,7 +26,35 @@ CLK ──► CLKGEN (sg13g2 cells) ──► phases    IBIAS ──► BIAS (ca
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is extracted yet) and was made by the whole run of
+`signoff run signoff/sacora.toml` that `make test` starts, on this machine (8 cores). Rows that are not met
+stand in `signoff/pending` with their figure.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.099 LSB | | | | met |
+| Calibrated error, every corner | at most 1.0 LSB | 0.099 LSB | no run: operating point failed | 0.131 LSB | 0.102 LSB | pending |
+| Stage-1 weight error | at most 0.1 % | 0.20 % | no run | 0.23 % | 0.14 % | pending |
+| Stage-2 weight error | at most 0.1 % | 0.17 % | no run | 0.19 % | 0.102 % | pending |
+| Stage-1 gain error (reported) | none | -0.63 % | no run | -0.90 % | -0.84 % | |
+| Stage-2 gain error (reported) | none | -0.64 % | no run | -0.91 % | -0.85 % | |
+| Residue 40 ns into the amplify phase | at most 0.5 mV | 0.30 mV | 0.17 mV | 1.11 mV | 0.37 mV | pending |
+| Stage-1 phase margin | at least 60 deg | 80.5 | 83.7 | 83.5 | 75.3 | met |
+| Stage-2 phase margin | at least 60 deg | 79.2 | 82.8 | 82.1 | 73.7 | met |
+| Common-mode phase margin | at least 60 deg | 112.0 | 110.4 | 113.5 | 109.1 | met |
+| Start-up of the output common mode | at most 2000 ns | not settled (0.615 V at 2.9 us) | 1901 ns | run stopped (time step) | not settled (0.623 V at 2.9 us) | pending |
+| Untrimmed offset, 30 samples | at most 6 mV | 7.21 mV worst | | | | pending |
+| Comparator threshold error, 30 samples | at most 40 mV | | 64.1 mV worst | | | pending |
+| Power at 10 MS/s | at most 3.0 mW | 1.94 mW | | | | met |
+| Model match, SNDR, logic bench, reset test, flow | | | | | | not built yet |
+
+The convert bench took 3147 s of CPU at tt (one ngspice thread with Icarus in the same process, 211
+clock cycles: 32 of start-up, 42 of calibration, the 128-point ramp and its pipeline delay). A whole run of
+`.ci/run` on a fresh clone took 55 minutes on 8 cores.
+
+The design notes in `doc/` give the details: `design_review.rst` (the review's failing cases and the runs
+that cover them), `design_failures.rst`, `ota_gain.rst` (opamp sizes, gain against output level, loop
+gain), `comparator.rst`, `clocks.rst` and `sampling.rst` (tracking delay of the stage-1 input switches).
 
 ## Set-up and use
 
