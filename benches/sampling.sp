@@ -24,7 +24,8 @@ rinn VINN_S VINN 50
 * CIRCUIT
 xbias VDD 0 IBIAS VBP VBN0 VA0 VBP0 VCMI sacora_bias
 xmdac VDD 0 VINP VINN REFP REFN VCM VCMI OUTP OUTN SUMP SUMN
-+ P1 P1B P1E P2 P2B SEL SELB SEL SELB SEL SELB 0 VBP VBN0 VA0 VBP0 sacora_mdac1
++ P1 P1B P1E P2 P2B SEL SELB SEL SELB SEL SELB 0 VBP VBN0 VA0 VBP0
++ OUTP OUTN VCMFB VCMFB VBN VBN sacora_mdac1
 
 .tran 0.02n 400n
 .save v(VINP_S) v(xmdac.bsp) v(VINN_S) v(xmdac.bsn)

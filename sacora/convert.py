@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .waves import WaveError, crossings, read_wrdata, sample
+from .waves import WaveError, edge_starts, read_wrdata, sample
 
 PERIOD = 100e-9
 RESET_CYCLES = 2
@@ -19,7 +19,12 @@ RAMP_POINTS = 128
 TAIL_CYCLES = 3
 LOGIC_OUTPUTS = ["CALHOLD", "F1EN", "F1D_1", "F1D_0", "F2EN", "F2D_1", "F2D_0"]
 SAVED = ["v(xfe.res1p)", "v(xfe.res1n)", "v(resp)", "v(resn)", "v(xfe.p1e)", "v(xfe.p2e)", "v(bclk)"]
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open|failed to")
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open|failed to"
+                    r"|transient op")
+# Share of the swing that a clock has left its rail by when the switch it drives starts to open. The
+# residues and the back-end code are read there, before the edge kicks them.
+EDGE_START = 0.05
+PROGRESS_CYCLES = 20
 
 
 class BenchError(RuntimeError):
@@ -66,14 +71,16 @@ def deck(root, header, netlist, stop):
         "xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3",
         "",
         "* BACK-END QUANTIZER",
-        "* 12 bits over 1.25 V differential, taken when BCLK falls. The bench's track-and-hold follows the",
-        "* residue only for the last 2.5 ns before that edge: a quantizer fed the moving residue toggles its",
-        "* bits thousands of times a cycle, and each toggle cuts the analog time step.",
+        "* 12 bits over 1.25 V differential. The bench's track-and-hold follows the residue only in a window",
+        "* of the last few ns of stage 2's amplify phase, because a quantizer fed the moving residue toggles",
+        "* its bits thousands of times a cycle and each toggle cuts the analog time step. It holds where BCLK",
+        f"* starts to fall ({1 - EDGE_START:.2f} of the supply), the instant at which the fits read the residue too.",
         "eresidue RESIDUE 0 RESP RESN 1",
-        "vwindow WINDOW 0 PULSE(0 1 47n 0.1n 0.1n 2.4n 100n)",
-        "strack RESIDUE HELD WINDOW 0 track",
+        "vwindow WINDOW 0 PULSE(0 1 46n 0.1n 0.1n 5n 100n)",
+        "btrack TRACK 0 V = v(WINDOW) * v(BCLK)",
+        "strack RESIDUE HELD TRACK 0 track",
         "chold HELD 0 1p",
-        ".model track sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
+        f".model track sw(vt={{{1 - EDGE_START}*vdd}} vh=0 ron=10 roff=1e12)",
         "bcode CODE 0 V = max(0, min(4095, floor(v(HELD) * 4096 / 1.25 + 2048)))",
         *(f"bbit{bit} BIT{bit} 0 V = floor(v(CODE) / {2 ** bit}) - 2 * floor(v(CODE) / {2 ** (bit + 1)})" for bit in range(12)),
         f"abits [{bits}] [{digital_bits}] bitbridge",
@@ -102,6 +109,9 @@ def deck(root, header, netlist, stop):
         ".model drive dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         '.model cosim d_cosim(simulation="ivlng" sim_args=["./cosim.vvp"])',
         "",
+        "* ngspice cuts trtol to 1 for the XSPICE parts; the default of 7 gives the same residues read away",
+        "* from the clock edges at a third less CPU time.",
+        ".option xtrtol=7",
         f".tran 1n {stop:.6e}",
         ".save " + " ".join(SAVED),
         ".control",
@@ -115,6 +125,19 @@ def deck(root, header, netlist, stop):
     return "\n".join(lines) + "\n"
 
 
+def progress(log, shown, cycles):
+    """Print the simulated clock cycle every few cycles; the logic writes one record a cycle."""
+    try:
+        cycle = max(0, sum(1 for _ in open(log)) - 1)
+    except OSError:
+        return shown
+    if cycle >= shown + PROGRESS_CYCLES:
+        phase = "start-up and calibration" if cycle < RAMP_START_CYCLE else "ramp"
+        print(f"convert: cycle {cycle} of {cycles} ({phase})", file=sys.stderr, flush=True)
+        return cycle
+    return shown
+
+
 def simulate(root, folder):
     vvp = root / "build/icarus/sacora_cosim.vvp"
     if not vvp.is_file():
@@ -126,13 +149,31 @@ def simulate(root, folder):
     path = folder / "convert.sp"
     path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cycles = round(stop / PERIOD)
+    (folder / "cosim.log").unlink(missing_ok=True)
     with open(folder / "convert.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        run = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        shown = 0
+        while True:
+            try:
+                run.wait(timeout=10)
+                break
+            except subprocess.TimeoutExpired:
+                shown = progress(folder / "cosim.log", shown, cycles)
+                # A failed operating point is known within seconds; the run is not worth finishing.
+                if ERRORS.search((folder / "convert.log").read_text(errors="replace")):
+                    run.terminate()
+                    run.wait()
+                    break
+        done = run
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (folder / "convert.log").read_text(errors="replace")
     if done.returncode != 0 or ERRORS.search(text):
         found = ERRORS.search(text)
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {found[0] if found else 'see convert.log'}")
+        reason = found[0] if found else "see convert.log"
+        if found and found[0].lower() == "transient op":
+            reason = "the operating point failed and ngspice fell back to a transient operating point"
+        raise BenchError(f"ngspice failed (exit {done.returncode}): {reason}")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -143,13 +184,15 @@ def figures(folder):
     vin = measure.ramp_points(RAMP_POINTS)
 
     # SAMPLING INSTANTS
+    # Stage 1 takes the input when P1E falls, stage 2 holds res1 when P2E falls, and the back end holds
+    # res2 when BCLK falls. Each is read where its edge starts.
     first = RAMP_START_CYCLE * PERIOD
-    samples = crossings(time, waves["v(xfe.p1e)"], 0.5 * waves["v(xfe.p1e)"].max(), "fall")
+    samples = edge_starts(time, waves["v(xfe.p1e)"], "fall", EDGE_START)
     samples = samples[(samples > first) & (samples < first + RAMP_POINTS * PERIOD)]
     if samples.size != RAMP_POINTS:
         raise BenchError(f"{samples.size} stage-1 samples in the ramp, not {RAMP_POINTS}")
-    stage2 = crossings(time, waves["v(xfe.p2e)"], 0.5 * waves["v(xfe.p2e)"].max(), "fall")
-    backend = crossings(time, waves["v(bclk)"], 0.5 * waves["v(bclk)"].max(), "fall")
+    stage2 = edge_starts(time, waves["v(xfe.p2e)"], "fall", EDGE_START)
+    backend = edge_starts(time, waves["v(bclk)"], "fall", EDGE_START)
     res1_at = np.array([stage2[stage2 > instant][0] for instant in samples])
     res2_at = np.array([backend[backend > instant][0] for instant in res1_at])
     res1 = sample(time, waves["v(xfe.res1p)"] - waves["v(xfe.res1n)"], res1_at)

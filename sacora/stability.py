@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-STAGE_LOOPS = {"pm_stage1_deg": "loop_stage1.txt", "pm_stage2_deg": "loop_stage2.txt"}
-CM_LOOPS = ["loop_cm_out1.txt", "loop_cm_first1.txt", "loop_cm_out2.txt", "loop_cm_first2.txt"]
+STAGE_LOOPS = {"pm_stage1_deg": "stage1", "pm_stage2_deg": "stage2"}
+CM_LOOPS = ["cm_out1", "cm_first1", "cm_out2", "cm_first2"]
 
 
 def phase_margin(freq, loop_gain):
@@ -54,8 +54,8 @@ def crossover(freq, loop_gain):
     return 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
 
 
-def read_loop(path):
-    """Read an ngspice wrdata file of one complex vector: frequency, real, imaginary."""
+def read_pair(path):
+    """Read an ngspice wrdata file of two complex vectors on one frequency scale."""
     if not os.path.isfile(path):
         raise FileNotFoundError(f"{path}: no such file")
     rows = []
@@ -64,8 +64,8 @@ def read_loop(path):
             if not line.strip():
                 continue
             fields = line.split()
-            if len(fields) != 3:
-                raise ValueError(f"{path}:{number}: expected 3 columns, found {len(fields)}")
+            if len(fields) != 5:
+                raise ValueError(f"{path}:{number}: expected 5 columns, found {len(fields)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
@@ -73,7 +73,33 @@ def read_loop(path):
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two points")
     data = np.array(rows)
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+
+
+def double_injection(drive_v, driven_v, drive_i, driven_i):
+    """Loop gain from a voltage and a current injected at one cut (Middlebrook's double injection).
+
+    The voltage run gives the voltages on the driving side (the amplifier's output) and the driven side
+    of the series source, the current run the currents flowing into each side. T = (Tv*Ti - 1)/(Tv + Ti + 2)
+    with Tv = -v_drive/v_driven and Ti = i_drive/i_driven holds whatever the impedances on either side.
+    """
+    arrays = [np.asarray(array, dtype=complex) for array in (drive_v, driven_v, drive_i, driven_i)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1:
+        raise ValueError("the four injection vectors must have one shape")
+    if any(np.any(array == 0) for array in (arrays[1], arrays[3])):
+        raise ValueError("a driven-side voltage or current is zero")
+    voltage_ratio = -arrays[0] / arrays[1]
+    current_ratio = arrays[2] / arrays[3]
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def read_loop(folder, name):
+    """Loop gain of one cut from its voltage-injection and current-injection files."""
+    freq_v, drive_v, driven_v = read_pair(os.path.join(folder, f"loop_{name}_v.txt"))
+    freq_i, drive_i, driven_i = read_pair(os.path.join(folder, f"loop_{name}_i.txt"))
+    if freq_v.shape != freq_i.shape or not np.allclose(freq_v, freq_i, rtol=1e-9):
+        raise ValueError(f"loop {name}: the two injections were run on different frequencies")
+    return freq_v, double_injection(drive_v, driven_v, drive_i, driven_i)
 
 
 def worst(margins):
@@ -87,17 +113,14 @@ def worst(margins):
 
 
 def main(folder):
-    figures = {}
-    for name, file_name in STAGE_LOOPS.items():
-        figures[name] = phase_margin(*read_loop(os.path.join(folder, file_name)))
-    figures["pm_cm_deg"] = worst(phase_margin(*read_loop(os.path.join(folder, file_name))) for file_name in CM_LOOPS)
+    loops = {name: read_loop(folder, name) for name in list(STAGE_LOOPS.values()) + CM_LOOPS}
+    figures = {figure: phase_margin(*loops[name]) for figure, name in STAGE_LOOPS.items()}
+    figures["pm_cm_deg"] = worst(phase_margin(*loops[name]) for name in CM_LOOPS)
 
-    # Crossovers and low-frequency gains as design records
-    for file_name in list(STAGE_LOOPS.values()) + CM_LOOPS:
-        stem = file_name[len("loop_") : -len(".txt")]
-        freq, loop_gain = read_loop(os.path.join(folder, file_name))
-        figures[f"crossover_{stem}_mhz"] = crossover(freq, loop_gain) / 1e6
-        figures[f"low_frequency_gain_{stem}"] = loop_gain[0].real
+    # Design records
+    for name, (freq, loop_gain) in loops.items():
+        figures[f"pm_{name}_deg"] = phase_margin(freq, loop_gain)
+        figures[f"crossover_{name}_mhz"] = crossover(freq, loop_gain) / 1e6
     return figures
 
 

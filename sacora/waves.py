@@ -65,3 +65,20 @@ def sample(time, value, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise WaveError("an instant lies outside the record")
     return np.interp(instants, time, value)
+
+
+def edge_starts(time, clock, edge="fall", share=0.05):
+    """Times at which a clock has moved share of its swing away from the rail it leaves.
+
+    A value held by a switch that this clock opens is read here, before the edge kicks it.
+    """
+    if not 0.0 < share < 0.5:
+        raise WaveError(f"share must lie between 0 and 0.5, not {share!r}")
+    clock = np.asarray(clock, float)
+    if clock.size < 2:
+        raise WaveError("the clock needs two points at least")
+    low, high = clock.min(), clock.max()
+    if not high > low:
+        raise WaveError("the clock never moves")
+    level = high - share * (high - low) if edge == "fall" else low + share * (high - low)
+    return crossings(time, clock, level, edge)

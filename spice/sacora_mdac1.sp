@@ -2,12 +2,15 @@
 
 .subckt sacora_mdac1 VDD VSS VINP VINN REFP REFN VCM VCMI OUTP OUTN SUMP SUMN
 + P1 P1B P1E P2 P2B SP SPB SZ SZB SN SNB CALHOLD
-+ VBP VBN0 VA0 VBP0
++ VBP VBN0 VA0 VBP0 FBP FBN VCMFBC VCMFBA VBNC VBNA
 
 * OPAMP AND COMMON-MODE LOOPS
+* Each loop leaves the cell on a pair of pins that the stage joins, so that a bench can break it: the
+* outputs against the feedback switches (FBP, FBN), and each CMFB output against the opamp gates that it
+* drives (VCMFBC against VCMFBA, VBNC against VBNA).
 * SUMP faces the p-side capacitors, whose feedback comes from OUTP, so it drives the inverting input.
-xota VDD VSS SUMN SUMP OUTP OUTN AP AN VBN VBP VCMFB sacora_ota1
-xcmfb VDD VSS OUTP OUTN AP AN VBN VCMFB VCM VA0 VBN0 VBP0 P1 P1B P2 P2B sacora_cmfb1
+xota VDD VSS SUMN SUMP OUTP OUTN AP AN VBNA VBP VCMFBA sacora_ota1
+xcmfb VDD VSS OUTP OUTN AP AN VBNC VCMFBC VCM VA0 VBN0 VBP0 P1 P1B P2 P2B sacora_cmfb1
 
 * SAMPLING DRIVERS
 * The bottom-plate input switches are gated through two cell delays, so they open well after P1E.
@@ -69,10 +72,10 @@ xphfn BFN SWHOLDB VCM VDD sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 
 * FEEDBACK SWITCHES
 * Inside the loop: 20/40 um keeps the R*Cf pole above ten times the crossover at ss_cold.
-xmfbp BFP P2 OUTP VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
-xpfbp BFP P2B OUTP VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
-xmfbn BFN P2 OUTN VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
-xpfbn BFN P2B OUTN VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
+xmfbp BFP P2 FBP VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xpfbp BFP P2B FBP VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
+xmfbn BFN P2 FBN VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xpfbn BFN P2B FBN VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 
 * DAC SWITCHES
 * The mid-rail VCM pair is twice the width of the reference pairs, since both of its devices are weak there.

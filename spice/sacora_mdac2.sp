@@ -1,11 +1,14 @@
 * Stage-2 flip-around MDAC, stage 1 at half scale
 
 .subckt sacora_mdac2 VDD VSS VINP VINN REFP REFN VCM VCMI OUTP OUTN SUMP SUMN
-+ P1 P1B P2 P2B P2E SP SPB SZ SZB SN SNB VBP VBN0 VA0 VBP0
++ P1 P1B P2 P2B P2E SP SPB SZ SZB SN SNB VBP VBN0 VA0 VBP0 FBP FBN VCMFBC VCMFBA VBNC VBNA
 
 * OPAMP AND COMMON-MODE LOOPS
-xota VDD VSS SUMN SUMP OUTP OUTN AP AN VBN VBP VCMFB sacora_ota2
-xcmfb VDD VSS OUTP OUTN AP AN VBN VCMFB VCM VA0 VBN0 VBP0 P1 P1B P2 P2B sacora_cmfb2
+* Each loop leaves the cell on a pair of pins that the stage joins, so that a bench can break it: the
+* outputs against the feedback switches (FBP, FBN), and each CMFB output against the opamp gates that it
+* drives (VCMFBC against VCMFBA, VBNC against VBNA).
+xota VDD VSS SUMN SUMP OUTP OUTN AP AN VBNA VBP VCMFBA sacora_ota2
+xcmfb VDD VSS OUTP OUTN AP AN VBNC VCMFBC VCM VA0 VBN0 VBP0 P1 P1B P2 P2B sacora_cmfb2
 
 * SAMPLING DRIVERS
 xinbuf SWINN P2 VDD VSS sg13g2_inv_2
@@ -38,10 +41,10 @@ xmifn BFN SWIN VINN VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1
 xpifn BFN SWINB VINN VDD sg13_lv_pmos w=10u l=0.3u ng=2 m=1
 
 * FEEDBACK SWITCHES
-xmfbp BFP P1 OUTP VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
-xpfbp BFP P1B OUTP VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
-xmfbn BFN P1 OUTN VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
-xpfbn BFN P1B OUTN VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
+xmfbp BFP P1 FBP VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
+xpfbp BFP P1B FBP VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
+xmfbn BFN P1 FBN VSS sg13_lv_nmos w=10u l=0.3u ng=2 m=1
+xpfbn BFN P1B FBN VDD sg13_lv_pmos w=20u l=0.3u ng=4 m=1
 
 * DAC SWITCHES
 xmdpp BSP SP REFP VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sacora.waves import WaveError, crossings, read_wrdata, sample
+from sacora.waves import WaveError, crossings, edge_starts, read_wrdata, sample
 
 
 def write(tmp_path, text):
@@ -53,3 +53,22 @@ def test_sample_interpolates_and_refuses_outside():
     assert sample([0, 2], [0, 4], [0.5, 1.5]).tolist() == [1.0, 3.0]
     with pytest.raises(WaveError):
         sample([0, 2], [0, 4], [2.5])
+
+
+def test_edge_starts_before_the_middle_of_each_edge():
+    # 1.2 V clock falling from 10 to 11 ns and rising from 20 to 21 ns
+    time = np.array([0, 10, 11, 20, 21, 30]) * 1e-9
+    clock = np.array([1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
+    falls = edge_starts(time, clock, "fall", 0.05)
+    rises = edge_starts(time, clock, "rise", 0.05)
+    assert falls == pytest.approx([10.05e-9], abs=1e-15)
+    assert rises == pytest.approx([20.05e-9], abs=1e-15)
+    assert edge_starts(time, clock, "fall", 0.25) == pytest.approx([10.25e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("clock, share", [([0.6, 0.6, 0.6, 0.6, 0.6, 0.6], 0.05),
+                                          ([1.2, 1.2, 0, 0, 1.2, 1.2], 0.0),
+                                          ([1.2, 1.2, 0, 0, 1.2, 1.2], 0.5)])
+def test_edge_starts_refuses_a_flat_clock_or_a_bad_share(clock, share):
+    with pytest.raises(WaveError):
+        edge_starts(np.arange(6) * 1e-9, clock, "fall", share)
