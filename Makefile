@@ -45,8 +45,16 @@ test: setup all
 	@echo "--- signoff/pending"; cat signoff/pending
 
 # MAIN JOB
+# signoff keeps the bench's own output in its log until the run ends, so the log is followed here to show
+# the simulated cycle while ngspice runs.
+CONVERT_OUT := build/convert
+CONVERT_LOG := $(CONVERT_OUT)/spec/convert/tt/command.log
+
 convert: setup all
-	signoff sim signoff/sacora.toml convert --corner tt
+	@rm -rf $(CONVERT_OUT)
+	@signoff sim signoff/sacora.toml convert --corner tt --out $(CONVERT_OUT) > build/convert.txt 2>&1 & run=$$!; \
+	  tail -n +1 -F --pid=$$run $(CONVERT_LOG) 2>/dev/null | grep --line-buffered '^convert: cycle' & \
+	  wait $$run; status=$$?; sleep 1; cat build/convert.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -70,15 +70,29 @@ def sample(time, value, instants):
 def edge_starts(time, clock, edge="fall", share=0.05):
     """Times at which a clock has moved share of its swing away from the rail it leaves.
 
-    A value held by a switch that this clock opens is read here, before the edge kicks it.
+    A value held by a switch that this clock opens is read here, before the edge kicks it. Each edge is
+    found at mid-swing, and its start is the last crossing of the share level before that. The rails are
+    taken from the 1st and 99th percentiles, so that overshoot on an edge does not move them.
     """
     if not 0.0 < share < 0.5:
         raise WaveError(f"share must lie between 0 and 0.5, not {share!r}")
-    clock = np.asarray(clock, float)
-    if clock.size < 2:
-        raise WaveError("the clock needs two points at least")
-    low, high = clock.min(), clock.max()
-    if not high > low:
+    if edge not in ("rise", "fall"):
+        raise WaveError(f"edge is rise or fall, not {edge!r}")
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    if clock.size < 2 or time.shape != clock.shape:
+        raise WaveError("time and clock need the same length, two points at least")
+    low, high = np.percentile(clock, [1, 99])
+    if not high - low > 0.1 * max(abs(high), abs(low), 1e-12):
         raise WaveError("the clock never moves")
+    middles = crossings(time, clock, (low + high) / 2, edge)
     level = high - share * (high - low) if edge == "fall" else low + share * (high - low)
-    return crossings(time, clock, level, edge)
+    starts = crossings(time, clock, level, edge)
+    found = []
+    before = -np.inf
+    for middle in middles:
+        candidates = starts[(starts > before) & (starts <= middle)]
+        if candidates.size == 0:
+            raise WaveError(f"the edge at {middle:.4g} s has no start before it")
+        found.append(candidates[-1])
+        before = middle
+    return np.array(found)

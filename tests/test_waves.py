@@ -72,3 +72,14 @@ def test_edge_starts_before_the_middle_of_each_edge():
 def test_edge_starts_refuses_a_flat_clock_or_a_bad_share(clock, share):
     with pytest.raises(WaveError):
         edge_starts(np.arange(6) * 1e-9, clock, "fall", share)
+
+
+def test_edge_starts_ignore_overshoot_and_glitches():
+    # Falling edges from 10 to 11 ns and from 30 to 31 ns, a 1.3 V overshoot on the rise at 20 ns and a
+    # 0.1 V dip at 25 ns, which is no edge.
+    time = np.array([0, 10, 11, 20, 20.1, 20.2, 25, 25.2, 25.4, 30, 31, 40]) * 1e-9
+    clock = np.array([1.2, 1.2, 0.0, 0.0, 1.3, 1.2, 1.2, 1.1, 1.2, 1.2, 0.0, 0.0])
+    clock = np.interp(np.linspace(0, 40e-9, 4001), time, clock)
+    time = np.linspace(0, 40e-9, 4001)
+    falls = edge_starts(time, clock, "fall", 0.05)
+    assert falls == pytest.approx([10.05e-9, 30.05e-9], abs=2e-12)
