@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {THRESHOLD NETWORK} -800 -560 0 0 0.3 0.3 {}
-T {The top plates open on LATCH itself, before any bottom plate moves, so the sample is taken on fixed gates and the kick lands on held charge.} -800 -520 0 0 0.2 0.2 {}
-T {The gates sit at VDD while tracking and only fall below it, so no switch junction on them is forward biased at ff_hot. VCM and RSTB are not used.} -800 -495 0 0 0.2 0.2 {}
+T {The top plates open on LATCH itself, before any bottom plate moves, so the sample is taken on fixed gates. The latch fires only after the bottom plates have settled at VSS.} -800 -520 0 0 0.2 0.2 {}
+T {Every node is reset while tracking: gates to VDD, bottom plates to their inputs, outa, outb, xp and xn to VDD. VCM and RSTB are not used.} -800 -495 0 0 0.2 0.2 {}
 T {STRONGARM LATCH} 900 -560 0 0 0.3 0.3 {}
-T {SR LATCH} 900 260 0 0 0.3 0.3 {}
+T {OUTPUT BUFFERS AND SR LATCH} 900 260 0 0 0.3 0.3 {}
 T {PHASES} 900 500 0 0 0.3 0.3 {}
 C {iopin.sym} -1100 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1100 -470 0 0 {name=p2 lab=VSS}
@@ -84,13 +84,13 @@ C {lab_pin.sym} -780 190 0 1 {name=l37 lab=REFH}
 C {lab_pin.sym} -820 220 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} -780 250 0 1 {name=l39 lab=refa}
 C {lab_pin.sym} -780 220 0 1 {name=l40 lab=VDD}
-T {minimum size, 28 fF in 48 ns} -750 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 340 0 0 {name=MDA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum size, 9 fF in 48 ns} -750 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 340 0 0 {name=MDA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 310 0 1 {name=l41 lab=refa}
 C {lab_pin.sym} -820 340 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} -780 370 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} -780 340 0 1 {name=l44 lab=VSS}
-T {reference bottom plates to VSS} -750 330 0 0 0.2 0.2 {}
+T {one unit on a quarter of MDP, so both sides' plates fall with one time constant} -750 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=MRBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 70 0 1 {name=l45 lab=REFL}
 C {lab_pin.sym} -420 100 0 0 {name=l46 lab=trk}
@@ -103,14 +103,14 @@ C {lab_pin.sym} -420 220 0 0 {name=l50 lab=clk}
 C {lab_pin.sym} -380 250 0 1 {name=l51 lab=refb}
 C {lab_pin.sym} -380 220 0 1 {name=l52 lab=VDD}
 T {as MRAP} -350 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 340 0 0 {name=MDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 340 0 0 {name=MDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 310 0 1 {name=l53 lab=refb}
 C {lab_pin.sym} -420 340 0 0 {name=l54 lab=clk}
 C {lab_pin.sym} -380 370 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} -380 340 0 1 {name=l56 lab=VSS}
 T {as MDA} -350 330 0 0 0.2 0.2 {}
 
-T {2.5 x 2.5 um units of about 9.4 fF: C_IN = 4, C_REF = 2, C_X = 1, trip point (C_REF - C_X) / C_IN Vref = Vref / 4} 0 -560 0 0 0.2 0.2 {}
+T {2.5 x 2.5 um units of about 9.4 fF: C_IN = 4, C_REF = 1, trip point C_REF / C_IN Vref = Vref / 4. Without a C_X unit the gates see 4 / 5 of the input.} 0 -560 0 0 0.2 0.2 {}
 T {C_REF of each side sits on the other side's reference, so a larger VIP pulls gp below gn} 0 -535 0 0 0.2 0.2 {}
 T {separate units, because each draws its own mismatch} 0 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -420 0 0 {name=CIP1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
@@ -128,12 +128,6 @@ C {lab_pin.sym} 300 -390 0 0 {name=l64 lab=bip}
 C {sg13g2_pr/cap_cmim.sym} 400 -420 0 0 {name=CRP1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -450 0 0 {name=l65 lab=gp}
 C {lab_pin.sym} 400 -390 0 0 {name=l66 lab=refb}
-C {sg13g2_pr/cap_cmim.sym} 500 -420 0 0 {name=CRP2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -450 0 0 {name=l67 lab=gp}
-C {lab_pin.sym} 500 -390 0 0 {name=l68 lab=refb}
-C {sg13g2_pr/cap_cmim.sym} 600 -420 0 0 {name=CXP model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -450 0 0 {name=l69 lab=gp}
-C {lab_pin.sym} 600 -390 0 0 {name=l70 lab=refa}
 C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CIN1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l71 lab=gn}
 C {lab_pin.sym} 0 -220 0 0 {name=l72 lab=bin}
@@ -149,50 +143,44 @@ C {lab_pin.sym} 300 -220 0 0 {name=l78 lab=bin}
 C {sg13g2_pr/cap_cmim.sym} 400 -250 0 0 {name=CRN1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -280 0 0 {name=l79 lab=gn}
 C {lab_pin.sym} 400 -220 0 0 {name=l80 lab=refa}
-C {sg13g2_pr/cap_cmim.sym} 500 -250 0 0 {name=CRN2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -280 0 0 {name=l81 lab=gn}
-C {lab_pin.sym} 500 -220 0 0 {name=l82 lab=refa}
-C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=CXN model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -280 0 0 {name=l83 lab=gn}
-C {lab_pin.sym} 600 -220 0 0 {name=l84 lab=refb}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l85 lab=tail}
-C {lab_pin.sym} 1080 -100 0 0 {name=l86 lab=clk}
+C {lab_pin.sym} 1080 -100 0 0 {name=l86 lab=fire}
 C {lab_pin.sym} 1120 -70 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1120 -100 0 1 {name=l88 lab=VSS}
-T {decision within 1.5 ns at ss_cold} 1150 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -220 0 0 {name=MIP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {decision within 2 ns of LATCH at ss_cold} 1150 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -220 0 0 {name=MIP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -250 0 1 {name=l89 lab=xp}
 C {lab_pin.sym} 880 -220 0 0 {name=l90 lab=gp}
 C {lab_pin.sym} 920 -190 0 1 {name=l91 lab=tail}
 C {lab_pin.sym} 920 -220 0 1 {name=l92 lab=VSS}
-T {L = 0.5 um for matching, small gate load on C_IN} 950 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -220 0 0 {name=MIN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um2 for matching; more area loads the gates and gains less than it loses} 950 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -220 0 0 {name=MIN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -250 0 1 {name=l93 lab=xn}
 C {lab_pin.sym} 1280 -220 0 0 {name=l94 lab=gn}
 C {lab_pin.sym} 1320 -190 0 1 {name=l95 lab=tail}
 C {lab_pin.sym} 1320 -220 0 1 {name=l96 lab=VSS}
 T {as MIP} 1350 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -340 0 0 {name=MCNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -340 0 0 {name=MCNP l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -370 0 1 {name=l97 lab=outa}
 C {lab_pin.sym} 880 -340 0 0 {name=l98 lab=outb}
 C {lab_pin.sym} 920 -310 0 1 {name=l99 lab=xp}
 C {lab_pin.sym} 920 -340 0 1 {name=l100 lab=VSS}
-T {wide, so the SR latch load is a small part of the output node} 950 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -340 0 0 {name=MCNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L = 0.3 um, because 2 nm of length mismatch at 0.13 um was a quarter of the offset} 950 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -340 0 0 {name=MCNN l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -370 0 1 {name=l101 lab=outb}
 C {lab_pin.sym} 1280 -340 0 0 {name=l102 lab=outa}
 C {lab_pin.sym} 1320 -310 0 1 {name=l103 lab=xn}
 C {lab_pin.sym} 1320 -340 0 1 {name=l104 lab=VSS}
 T {as MCNP} 1350 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -460 0 0 {name=MCPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -460 0 0 {name=MCPP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -490 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 880 -460 0 0 {name=l106 lab=outb}
 C {lab_pin.sym} 920 -430 0 1 {name=l107 lab=outa}
 C {lab_pin.sym} 920 -460 0 1 {name=l108 lab=VDD}
 T {holds the decision through the amplify phase} 950 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -460 0 0 {name=MCPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -460 0 0 {name=MCPN l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -490 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 1280 -460 0 0 {name=l110 lab=outa}
 C {lab_pin.sym} 1320 -430 0 1 {name=l111 lab=outb}
@@ -200,27 +188,45 @@ C {lab_pin.sym} 1320 -460 0 1 {name=l112 lab=VDD}
 T {as MCPP} 1350 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 40 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 10 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 880 40 0 0 {name=l114 lab=clk}
+C {lab_pin.sym} 880 40 0 0 {name=l114 lab=fire}
 C {lab_pin.sym} 920 70 0 1 {name=l115 lab=outa}
 C {lab_pin.sym} 920 40 0 1 {name=l116 lab=VDD}
 T {precharge, minimum size} 950 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 40 0 0 {name=MRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 10 0 1 {name=l117 lab=VDD}
-C {lab_pin.sym} 1280 40 0 0 {name=l118 lab=clk}
+C {lab_pin.sym} 1280 40 0 0 {name=l118 lab=fire}
 C {lab_pin.sym} 1320 70 0 1 {name=l119 lab=outb}
 C {lab_pin.sym} 1320 40 0 1 {name=l120 lab=VDD}
 T {as MRP} 1350 30 0 0 0.2 0.2 {}
-T {xp and xn have no precharge devices, the cross pair lifts them to about VDD - VTN} 900 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 160 0 0 {name=MXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 130 0 1 {name=l132 lab=VDD}
+C {lab_pin.sym} 880 160 0 0 {name=l133 lab=fire}
+C {lab_pin.sym} 920 190 0 1 {name=l134 lab=xp}
+C {lab_pin.sym} 920 160 0 1 {name=l135 lab=VDD}
+T {xp to VDD, so no level of the last decision is left} 950 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 160 0 0 {name=MXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 130 0 1 {name=l136 lab=VDD}
+C {lab_pin.sym} 1280 160 0 0 {name=l137 lab=fire}
+C {lab_pin.sym} 1320 190 0 1 {name=l138 lab=xn}
+C {lab_pin.sym} 1320 160 0 1 {name=l139 lab=VDD}
+T {as MXP} 1350 150 0 0 0.2 0.2 {}
 
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 360 0 0 {name=xsrq VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 940 340 0 0 {name=l121 lab=outb}
-C {lab_pin.sym} 940 380 0 0 {name=l122 lab=QB}
-C {lab_pin.sym} 1060 360 0 1 {name=l123 lab=Q}
-T {outb falls when VIP - VIN is above the threshold} 1100 350 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 440 0 0 {name=xsrqb VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 940 420 0 0 {name=l124 lab=outa}
-C {lab_pin.sym} 940 460 0 0 {name=l125 lab=Q}
-C {lab_pin.sym} 1060 440 0 1 {name=l126 lab=QB}
+T {The inverters load outa and outb equally whatever the latch holds. The SR latch on them directly made each decision lean towards the last one.} 900 290 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 340 0 0 {name=xbufa VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 960 340 0 0 {name=l121 lab=outa}
+C {lab_pin.sym} 1040 340 0 1 {name=l140 lab=sa}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 400 0 0 {name=xbufb VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 960 400 0 0 {name=l141 lab=outb}
+C {lab_pin.sym} 1040 400 0 1 {name=l142 lab=sb}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1250 340 0 0 {name=xsrq VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1190 320 0 0 {name=l122 lab=sa}
+C {lab_pin.sym} 1190 360 0 0 {name=l123 lab=QB}
+C {lab_pin.sym} 1310 340 0 1 {name=l124 lab=Q}
+T {sb rises when VIP - VIN is above the threshold} 1350 330 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1250 440 0 0 {name=xsrqb VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1190 420 0 0 {name=l125 lab=sb}
+C {lab_pin.sym} 1190 460 0 0 {name=l126 lab=Q}
+C {lab_pin.sym} 1310 440 0 1 {name=l145 lab=QB}
 
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1000 580 0 0 {name=xtrack VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 940 560 0 0 {name=l127 lab=RST}
@@ -230,4 +236,20 @@ T {tracks only while RST and LATCH are both low} 1100 570 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 680 0 0 {name=xclock VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 960 680 0 0 {name=l130 lab=trk}
 C {lab_pin.sym} 1040 680 0 1 {name=l131 lab=clk}
-T {clk moves the bottom plates and fires the StrongARM two gate delays after LATCH} 1100 670 0 0 0.2 0.2 {}
+T {clk pulls the bottom plates to VSS two gate delays after LATCH} 1100 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 780 0 0 {name=MFN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 750 0 1 {name=l143 lab=fireb}
+C {lab_pin.sym} 980 780 0 0 {name=l144 lab=clk}
+C {lab_pin.sym} 1020 810 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1020 780 0 1 {name=l147 lab=VSS}
+T {weak pull-down, about 0.2 ns to fire at tt and ss_cold} 1050 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 880 0 0 {name=MFP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 850 0 1 {name=l148 lab=VDD}
+C {lab_pin.sym} 980 880 0 0 {name=l149 lab=clk}
+C {lab_pin.sym} 1020 910 0 1 {name=l150 lab=fireb}
+C {lab_pin.sym} 1020 880 0 1 {name=l151 lab=VDD}
+T {ends the evaluation at once} 1050 870 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 980 0 0 {name=xfire VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 960 980 0 0 {name=l152 lab=fireb}
+C {lab_pin.sym} 1040 980 0 1 {name=l153 lab=fire}
+T {fire waits for the gates to settle, because a latch fired on moving gates took a differential kick from the unequal plate time constants} 1100 970 0 0 0.2 0.2 {}
