@@ -5,23 +5,17 @@ import sys
 import numpy as np
 
 VREF = 0.5
-SETTLE_S = 100e-9       # a latch edge this early has seen no full reset and track
-DECISION_DELAY_S = 5e-9
-RESOLUTION_V = 0.5e-3
+READ_S = 49e-9          # decisions are read just before the amplify phase ends
+RESOLUTION_V = 2e-3          # last search step 1.5 mV
+CHECK_V = 0.0           # first decision of every comparator
 
-# (latch column, input column, decision column, nominal threshold)
-COMPARATORS = {
-    "1h": ("v(p1eb)", "v(xs1h.diff)", "v(q1h)", VREF / 4),
-    "1l": ("v(p1eb)", "v(xs1l.diff)", "v(q1l)", -VREF / 4),
-    "2h": ("v(p2eb)", "v(xs2h.diff)", "v(q2h)", VREF / 4),
-    "2l": ("v(p2eb)", "v(xs2l.diff)", "v(q2l)", -VREF / 4),
-}
 # (latch column, input column, Q column, QB column, nominal threshold)
-RANGE = {
-    "rh": ("v(p1eb)", "v(range_h)", "v(qrh)", "v(qbrh)", VREF / 4),
-    "rl": ("v(p1eb)", "v(range_l)", "v(qrl)", "v(qbrl)", -VREF / 4),
+COMPARATORS = {
+    "1h": ("v(p1eb)", "v(xs1h.diff)", "v(q1h)", "v(qb1h)", VREF / 4),
+    "1l": ("v(p1eb)", "v(xs1l.diff)", "v(q1l)", "v(qb1l)", -VREF / 4),
+    "2h": ("v(p2eb)", "v(xs2h.diff)", "v(q2h)", "v(qb2h)", VREF / 4),
+    "2l": ("v(p2eb)", "v(xs2l.diff)", "v(q2l)", "v(qb2l)", -VREF / 4),
 }
-RANGE_MARGIN_V = 10e-3
 KICK_PIN = "v(vip1h)"
 KICK_SOURCE = "v(xs1h.vip_source)"
 KICK_WINDOW_S = 3e-9
@@ -88,53 +82,33 @@ def worst_error(trips, nominals):
     return max(errors)
 
 
-def decisions_at_latch(table, latch, inputs, outputs, vdd):
+def decisions(table, latch, inputs, q, qb, vdd):
+    """Input at every LATCH edge and the decision held just before the amplify phase ends."""
     time = table["time"]
     edges = rising_edges(time, table[latch], vdd / 2)
-    edges = edges[(edges > SETTLE_S) & (edges + DECISION_DELAY_S < time[-1])]
-    if edges.size == 0:
-        raise MeasurementError(f"{latch} never rises after the first reset")
+    edges = edges[edges + READ_S <= time[-1]]
+    if edges.size < 3:
+        raise MeasurementError(f"{latch} rises too few times for a check and a search")
     values = np.interp(edges, time, table[inputs])
-    decided = np.interp(edges + DECISION_DELAY_S, time, table[outputs]) > vdd / 2
-    return edges, values, decided
+    high = np.interp(edges + READ_S, time, table[q]) > vdd / 2
+    low = np.interp(edges + READ_S, time, table[qb]) > vdd / 2
+    return edges, values, high, high == low
 
 
-def decision_delays(table, edges, decided, q, qb, vdd):
+def decision_delays(table, edges, high, q, qb, vdd):
     """LATCH-to-output delays of the decisions that flip the latch."""
     time = table["time"]
     delays = []
     for index in range(1, edges.size):
-        if decided[index] == decided[index - 1]:
+        if high[index] == high[index - 1]:
             continue
-        output = table[q] if decided[index] else table[qb]
+        output = table[q] if high[index] else table[qb]
         crossings = rising_edges(time, output, vdd / 2)
-        crossings = crossings[(crossings > edges[index]) &
-                              (crossings <= edges[index] + DECISION_DELAY_S)]
+        crossings = crossings[(crossings > edges[index]) & (crossings <= edges[index] + READ_S)]
         if crossings.size == 0:
             raise MeasurementError(f"{q} flips at {edges[index] * 1e9:.1f} ns with no output edge")
         delays.append(crossings[0] - edges[index])
     return delays
-
-
-def range_check(table, vdd):
-    """Wrong decisions, the trip distance they imply and the slowest decision over the range comparators."""
-    time = table["time"]
-    errors = 0
-    implied = 0.0
-    delays = []
-    for name, (latch, inputs, q, qb, nominal) in RANGE.items():
-        edges, values, decided = decisions_at_latch(table, latch, inputs, q, vdd)
-        if np.any(np.abs(values - nominal) < RANGE_MARGIN_V - 1e-6):
-            raise MeasurementError(f"comparator {name} has an input within 10 mV of its threshold")
-        complement = np.interp(edges + DECISION_DELAY_S, time, table[qb]) > vdd / 2
-        wrong = decided != (values > nominal)
-        errors += int(np.sum(wrong)) + int(np.sum(decided == complement))
-        if wrong.any():
-            implied = max(implied, float(np.abs(values[wrong] - nominal).max()))
-        delays += decision_delays(table, edges, decided, q, qb, vdd)
-    if not delays:
-        raise MeasurementError("no range decision flips the latch, so no delay is measured")
-    return errors, implied, max(delays)
 
 
 def kickback(table, edges):
@@ -150,31 +124,44 @@ def kickback(table, edges):
 
 def measure(path):
     table = read_table(path)
-    missing = {column for entry in COMPARATORS.values() for column in entry[:3]}
-    missing |= {column for entry in RANGE.values() for column in entry[:4]}
+    missing = {column for entry in COMPARATORS.values() for column in entry[:4]}
     missing |= {KICK_PIN, KICK_SOURCE}
     missing -= set(table)
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(sorted(missing))}")
     vdd = table["v(p1eb)"].max()
     figures = {}
-    trips, nominals = [], []
-    for name, (latch, inputs, outputs, nominal) in COMPARATORS.items():
-        edges, values, decided = decisions_at_latch(table, latch, inputs, outputs, vdd)
-        trip, width = trip_point(values, decided)
-        if width > RESOLUTION_V:
+    trips, nominals, delays = [], [], []
+    check_errors = 0
+    implied = 0.0
+    for name, (latch, inputs, q, qb, nominal) in COMPARATORS.items():
+        edges, values, high, garbled = decisions(table, latch, inputs, q, qb, vdd)
+        if garbled.any():
+            raise MeasurementError(f"comparator {name} holds Q equal to QB")
+
+        # 0 V check, then the search
+        if abs(values[0] - CHECK_V) > 1e-3:
+            raise MeasurementError(f"comparator {name} sees {values[0] * 1e3:.1f} mV at its first edge, not 0 V")
+        if high[0] != (CHECK_V > nominal):
+            check_errors += 1
+            implied = max(implied, abs(CHECK_V - nominal))
+        trip, width = trip_point(values[1:], high[1:])
+        if width > RESOLUTION_V + 1e-6:
             raise MeasurementError(f"comparator {name} is bracketed only to {width * 1e3:.3f} mV")
         figures[f"trip_{name}_mv"] = trip * 1e3
         trips.append(trip)
         nominals.append(nominal)
+        delays += decision_delays(table, edges, high, q, qb, vdd)
         if name == "1h":
             figures["kick_mv"] = kickback(table, edges) * 1e3
-    # A wrong range decision puts the trip point at least that far from its threshold. The
-    # searches alone miss this when the comparator leans towards its previous decision.
-    errors, implied, delay = range_check(table, vdd)
-    figures["range_errors"] = errors
-    figures["decision_ns"] = delay * 1e9
-    figures["error_mv"] = max(worst_error(trips, nominals), implied) * 1e3
+    if not delays:
+        raise MeasurementError("no decision flips a latch, so no delay is measured")
+
+    # A wrong decision at 0 V puts that trip point at least 125 mV from its threshold.
+    error = max(worst_error(trips, nominals), implied)
+    figures["check_errors"] = check_errors
+    figures["decision_ns"] = max(delays) * 1e9
+    figures["error_mv"] = error * 1e3
     return figures
 
 
