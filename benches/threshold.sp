@@ -81,8 +81,9 @@ xs2l vdd q2l win2 vip2l vin2l search
 .control
 set num_threads=1
 * The latches leave the operating point without a solution at ss_cold unless Newton starts
-* from gmin stepping and every node has a 1 Tohm shunt. Trapezoidal integration rang on the
-* reference node until the time step collapsed, so this deck uses gear.
+* from gmin stepping and every node has a 1 Tohm shunt. Gear stopped on refp with a time step
+* too small in one of 30 mismatch samples, where trapezoidal integration ran through with
+* fewer iterations.
 option noopiter rshunt=1e12 method=trap
 tran 0.5n 705n 0 10n
 set wr_singlescale

@@ -4,34 +4,51 @@ Comparator
 Design
 ------
 
-``sacora_cmp`` is a StrongARM latch behind a switched-capacitor threshold network with the
-C_IN, C_REF and C_X branches of Fig. 5 in "A Reconfigurable 10-12b 0.4-44MS/s Pipelined ADC
-with 0.35-0.5pJ/step in 1.2V 90nm Digital CMOS" (Section III.B). The trip point is
-(C_REF - C_X) / C_IN times Vref, so with C_IN = 4, C_REF = 2 and C_X = 1 units it sits at
-Vref / 4. The same cell serves both signs, because swapping REFH and REFL moves the trip point
-to -Vref / 4.
+``sacora_cmp`` is a StrongARM latch behind a switched-capacitor threshold network, after the
+C_IN and C_REF branches of Fig. 5 in "A Reconfigurable 10-12b 0.4-44MS/s Pipelined ADC with
+0.35-0.5pJ/step in 1.2V 90nm Digital CMOS" (Section III.B). Each gate carries C_IN = 4 units
+from its own input and C_REF = 1 unit from the opposite side's reference, so the trip point is
+C_REF / C_IN times Vref, which is Vref / 4. The same cell serves both signs, because swapping
+REFH and REFL moves the trip point to -Vref / 4. The figure's C_X branch only adds common-mode
+charge, so we leave it out. Without it the gates see 4 / 5 of the input instead of 4 / 7, less
+the gate load of the input pair.
 
 We sample on the top plates. While the stage tracks (RST and LATCH both low) the gates gp and gn
 are held at VDD, the C_IN bottom plates follow VIP and VIN, and the reference bottom plates refa
-and refb sit at REFH and REFL. Each side's C_REF hangs on the other side's reference, so a larger
-VIP pulls gp below gn. The sequence at the comparison instant is:
+and refb sit at REFH and REFL. The comparison runs as follows:
 
-- LATCH rises and opens the gate switches at once, which freezes the charge on gp and gn at a
-  fixed level, so their charge injection is the same on both sides and does not depend on the input.
+- LATCH rises and opens the gate switches at once. The charge on gp and gn is frozen at a fixed
+  level, so their charge injection is the same on both sides and does not depend on the input.
 - One NOR delay later ``trk`` falls and opens the input and reference switches.
-- One inverter delay after that ``clk`` rises. It pulls every bottom plate to VSS and fires the
-  StrongARM, which then compares held charge. The latch kick meets a floating, symmetric network
-  and stays common mode.
+- One inverter delay after that ``clk`` rises and pulls every bottom plate to VSS. The C_IN
+  plates and the C_REF plates fall with the same time constant (MDP is four times MDA on four
+  times the capacitance).
+- About 0.2 ns later ``fire`` rises, through a weak inverter and an ``inv_1``. It turns off the
+  precharge devices and turns on the tail, and the StrongARM compares gates that have settled.
+- The StrongARM holds its decision through the amplify phase. Two inverters buffer outa and
+  outb into a NOR SR latch, which holds Q and QB until the next evaluation.
 
-The gates only move down from VDD, to between roughly 0.5 and 1.0 V, and they float only from
-LATCH until the next tracking phase. No junction on the gate nodes is ever forward biased, and the
-gates no longer float near VSS for a whole tracking phase, so the leakage that upset the
--Vref / 4 comparator at ff_hot is gone.
+When ``trk`` rises again every node is reset: gp and gn to VDD, the bottom plates to their
+inputs and references, outa, outb, xp and xn to VDD. The tail is left to the input pair, whose
+gates are at VDD. The gates only move down from VDD, to between about 0.35 and 0.6 V at tt once
+the latch has fired, and float only from LATCH until the next tracking phase.
 
-The StrongARM holds its decision through the amplify phase, and a NAND SR latch holds Q and QB
-until the next evaluation. VCM and RSTB are not used by this cell. The cell contains 37
-transistors: 23 of its own, two ``sg13g2_nand2_1`` (8), one ``sg13g2_nor2_1`` (4) and one
-``sg13g2_inv_1`` (2). It uses no delay cells.
+The cell contains 45 transistors: 27 of its own, three ``sg13g2_nor2_1`` (12) and three
+``sg13g2_inv_1`` (6). It uses no delay cells.
+
+========= ========= ===================================================================
+Port      Direction Use
+========= ========= ===================================================================
+VDD, VSS  supply
+VIP, VIN  in        residue, sampled on C_IN while tracking
+REFH      in        reference on the C_REF units of gn (REFP for +Vref / 4, REFN for -Vref / 4)
+REFL      in        reference on the C_REF units of gp
+VCM       in        not used
+LATCH     in        decision on its rising edge (P1EB in stage 1, P2EB in stage 2)
+RST       in        held decision while high (P2 in stage 1, P1 in stage 2)
+RSTB      in        not used
+Q, QB     out       Q high when VIP - VIN is above the trip point, held until the next LATCH
+========= ========= ===================================================================
 
 Sizes
 -----
@@ -48,71 +65,171 @@ MTPP, MTNP (PMOS)         1 / 0.13     input switches, gate ``clk``
 MDP, MDN (NMOS)           2 / 0.13     C_IN bottom plates to VSS
 MRAN, MRBN (NMOS)         0.5 / 0.13   reference switches, gate ``trk``
 MRAP, MRBP (PMOS)         0.5 / 0.13   reference switches, gate ``clk``
-MDA, MDB (NMOS)           1 / 0.13     reference bottom plates to VSS
+MDA, MDB (NMOS)           0.5 / 0.13   C_REF bottom plates to VSS, a quarter of MDP
 MT (NMOS)                 1 / 0.13     StrongARM tail
-MIP, MIN (NMOS)           2 / 0.5      input pair, long for matching
-MCNP, MCNN (NMOS)         2 / 0.13     cross pair
-MCPP, MCPN (PMOS)         2 / 0.13     cross pair
+MIP, MIN (NMOS)           4 / 1        input pair, 4 um2 for matching
+MCNP, MCNN (NMOS)         2 / 0.3      cross pair, L = 0.3 um against length mismatch
+MCPP, MCPN (PMOS)         2 / 0.3      cross pair
 MRP, MRN (PMOS)           0.5 / 0.13   output precharge
-C_IN, C_REF, C_X units    2.5 x 2.5    cap_cmim, about 9.4 fF each, one device per unit
+MXP, MXN (PMOS)           0.5 / 0.13   xp and xn precharge
+MFN (NMOS)                0.3 / 1      weak pull-down that delays ``fire``
+MFP (PMOS)                0.5 / 0.13   pull-up that ends the evaluation at once
+C_IN, C_REF units         2.5 x 2.5    cap_cmim, about 9.4 fF each, one device per unit
 ========================= ============ ======================================================
 
-C_IN is about 37 fF per side, which is the load the comparator puts on the residue.
+A larger input pair lowers its own offset but loads the gates. With about 6 fF of gate load per
+um2, our estimate of the pair's input-referred offset falls only from 3.8 to 3.6 mV between 4 and
+8 um2, so we stopped at 4 um2.
+
+The input capacitance per side while tracking, from an AC run of the cell at 10 MHz with LATCH
+and RST low, is given below. Stage 3's two comparators stand in ``benches/sacora_load3.sp`` as
+48 fF per side.
+
+========== ======================= ==============================
+Corner     VIP = VIN = 0.6 V (fF)  VIP = 0.85 V, VIN = 0.35 V (fF)
+========== ======================= ==============================
+tt         44.2                    44.1
+ss_cold    44.8                    47.9
+ff_hot     40.6                    40.4
+========== ======================= ==============================
+
+C_IN itself is 37.6 fF, and the switches' junctions and overlaps add the rest. Two comparators
+therefore put about 88 fF on each side of stage 2's output, not 48 fF.
+
+Threshold error
+---------------
+
+Where the error comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We split the error by device before resizing. One comparator (+Vref / 4, stage-1 clocking,
+ideal references) was copied once per device into a deck under ``build/``, and in each copy one
+device got a one-sigma shift: its threshold voltage by sigma = A / sqrt(W L) with the kit's
+mismatch parameters (A = 3.9 mV um for sg13_lv_nmos, 2.2 mV um for sg13_lv_pmos), applied as a
+DC source in series with its gate, or its length by the kit's 2 nm. Each copy found its trip
+point with a ten-step binary search (0.125 mV resolution) at ss_cold. The table gives the shift
+of the trip point for one device, so a matched pair contributes sqrt(2) times as much.
+
+The committed cell could not be split this way, because its memory (next section) moved the
+search by whole steps: the input pair and the NMOS cross pair both gave exactly 8 mV. The split
+was therefore made on the cell with the memory removed, first at the old sizes (C_IN = 4,
+C_REF = 2, C_X = 1, input pair 2 / 0.5, cross pairs 2 / 0.13) and then at the new ones.
+
+==================== ========== ================ ========== ================
+Device and shift     Sigma      Old sizes (mV)   Sigma      New sizes (mV)
+==================== ========== ================ ========== ================
+MIP threshold        3.90 mV    8.0              1.95 mV    2.75
+MCNP threshold       7.65 mV    4.0              5.03 mV    1.75
+MCPP threshold       4.31 mV    4.75             2.84 mV    0.5
+MCNP length          2 nm       4.75             2 nm       0.25
+MCPP length          2 nm       below 0.125      2 nm       0.5
+MIP length           2 nm       below 0.125      2 nm       below 0.125
+MRP length           2 nm       below 0.125      2 nm       0.25
+Every switch, MRP    6.1 to     below 0.125      6.1 to     below 0.125
+and MXP threshold    15.3 mV                     15.3 mV
+MT, MFN threshold    10.8, 7.1  not run          10.8, 7.1  below 0.125
+                     mV                          mV
+==================== ========== ================ ========== ================
+
+At the old sizes the input pair gave 11 mV per comparator, and the cross pairs 5.7 (NMOS
+threshold), 6.7 (NMOS length) and 6.7 mV (PMOS threshold). Together that is about 15.5 mV. The
+worst of 120 to 180 comparators lies near three sigma, about 45 mV, and the memory came on top
+of that in the committed cell's 64 mV. Each gate volt was worth two input volts, because the
+gates saw only about 4 / 8 of the input (C_X and the gate load). The switches, the precharge devices and the capacitors contribute
+nothing measurable. The unit capacitors' 0.4 % mismatch moves the trip point by about 0.5 mV.
+
+The fix is therefore in the latch and in the divider. Dropping C_X and C_REF's second unit raises
+the gates' share of the input, the input pair has four times the area, and the cross pairs
+use L = 0.3 um. At the new sizes the split adds up to about 4.7 mV per comparator, against a
+sigma of 3.9 to 5.2 mV in the mismatch run below. The old sizes were split on the cell with
+the latch delay made by a ``dlygate4sd1_1``, the new ones on the cell as drawn.
+
+Memory between decisions
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two copies of the committed cell, fed the same input exactly at the threshold after decisions
+of opposite sign, diverged 0.3 ns into the evaluation, each towards its own last decision, while
+every internal node had reset to the same level within 10 uV. The memory was in the NAND SR latch
+on outa and outb. A NAND input's capacitance depends on the state of the other input, so the
+output node of the side that had decided low carried more capacitance and fell more slowly.
+Two inverters now load outa and outb equally whatever the latch holds, and the latch is made of
+NOR gates on their outputs. With that change the two copies decide identically at the threshold.
+
+The same run showed the gate difference swinging by about 12 mV while the bottom plates fell,
+because the input and reference plates fell with different time constants, and the committed
+cell fired on that edge. The latch now fires about 0.2 ns after the plates are pulled down and
+the C_REF pull-downs are scaled to their capacitance. With an input exactly at the threshold the
+gate difference is then within 0.25 mV of its final value when ``fire`` crosses VDD / 2, at tt
+and at ss_cold, and two copies with opposite last decisions decide alike.
+
+Wrong decision at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparator reset its gates to VSS through NMOS switches. The gates then sat slightly
+below VSS while floating, and junction leakage at ff_hot moved one of them enough to decide 0 V
+wrongly. This cell resets the gates to VDD and they only fall from there, so no junction on them
+is forward biased. Every comparator of the threshold bench decides 0 V first, and none decided
+it wrongly at any corner below.
 
 Measurements
 ------------
 
-``benches/threshold.sp`` runs six comparators. Four of them search their trip points at both
-stage clockings with a binary search around +-125 mV. Two more, with stage-1 clocking, take
-fixed inputs over the whole +-0.5 V range, alternating above and below the threshold and never
-closer to it than 10 mV. ``python3 -m sacora.comparator`` prints the trip points, the number of
-wrong range decisions (``range_errors``), the slowest LATCH-to-output delay (``decision_ns``), the
-kickback at VIP (``kick_mv``) and ``error_mv``. A wrong range decision at input x puts the trip
-point at least |x - threshold| away, and ``error_mv`` is the larger of that distance and the
-worst search result.
+``benches/threshold.sp`` runs the four comparators of both stages as they are wired and clocked
+in the stages. Each decides 0 V first, which lies 125 mV on a known side of its threshold, and
+then searches its trip point from the nominal threshold in six steps of 24 mV halving to
+1.5 mV, which covers +-46.5 mV. The search input moves 4 ns after each LATCH edge, and every
+decision is read 49 ns after it, just before the comparator's amplify phase ends. The operating
+point holds stage 2 in its tracking phase, so its first edge at 5 ns decides on a full sample.
+Stage 1 starts in its amplify phase and first decides at 55 ns.
 
-The nominal figures below come from ngspice runs of the same deck and netlist with each corner's
-models, supply and temperature (gear, reltol 1e-4).
+``python3 -m sacora.comparator`` prints the trip points, the number of wrong 0 V decisions
+(``check_errors``), the slowest LATCH-to-output delay over the decisions that flip a latch
+(``decision_ns``), the kickback at VIP of the stage-1 +Vref / 4 comparator (``kick_mv``) and
+``error_mv``. A wrong 0 V decision puts the trip point at least 125 mV away, and ``error_mv`` is
+the larger of that and the worst search result.
 
-========== ============ ============== ================ =============== ==========
-Corner     error (mV)   range errors   decision (ns)    kickback (mV)   search (mV)
-========== ============ ============== ================ =============== ==========
-tt         10.0         2 of 20        0.65             0.20            125.1
-ss_cold    10.0         2 of 20        0.95             0.20            125.1
-ss_hot     10.0         2 of 20        0.92             0.18            125.1
-ff_hot     10.0         5 of 20        0.35             0.18            125.1
-========== ============ ============== ================ =============== ==========
+The deck uses trapezoidal integration with a largest step of 10 ns. With gear one mismatch sample
+in 30 stopped with "timestep too small" on refp during a decision, and trapezoidal integration
+also needed 12 to 17 % fewer Newton iterations. The search input moves as a 2 ns triangle
+rather than a 1 ns pulse, because the pulse's four sharp corners cost a third of every cycle's
+time steps. Every run below found its operating point by gmin
+stepping, with no transient operating point.
 
-At every corner each range input 125 mV or more from its threshold was decided correctly,
-including 0 V on the -Vref / 4 comparator at ff_hot. Every wrong decision was an input exactly
-10 mV from the threshold. Inputs between 10 and 125 mV from the threshold are not in the range
-set.
+Nominal figures come from ``signoff sim signoff/sacora.toml threshold --corner CORNER --samples 0
+-j 1`` on the schematic. The crossed corners add ``--at vdd=V`` and ``--at temp=T``.
 
-The mismatch row was run with ``signoff sim CONFIG threshold --corner ss_cold -j 2`` on a
-configuration that differs from ``signoff/sacora.toml`` only by
-``post = "python3 -m sacora.comparator"`` on the threshold bench. It misses the 40 mV limit.
+========================== ========== ============ ========== ========= ==========
+Corner                     error (mV) 0 V errors   decision   kickback  CPU (s)
+                                                   (ns)       (mV)
+========================== ========== ============ ========== ========= ==========
+tt (1.2 V, 27 C)           0.75       0 of 4       0.91       0.113     11.7
+ss_cold (1.14 V, -40 C)    0.56       0 of 4       1.30       0.123     10.6
+ss_hot (1.14 V, 105 C)     0.57       0 of 4       1.20       0.111     10.7
+ff_hot (1.26 V, 105 C)     1.08       0 of 4       1.12       0.133     11.6
+ss_cold at 1.26 V          3.26       0 of 4       1.21       0.113     11.6
+ff_hot at 1.14 V           0.93       0 of 4       1.41       0.119     11.6
+tt at 1.14 V and 105 C     0.57       0 of 4       1.10       0.107     11.5
+========================== ========== ============ ========== ========= ==========
 
-================ ============== ==================
+The CPU column is the user time of the whole ``signoff sim`` command, ngspice and the script.
+
+The mismatch row, ``signoff sim signoff/sacora.toml threshold --corner ss_cold --samples 30
+-j 2`` on the schematic, meets the 40 mV limit.
+
+================ ============== ==================================
 Figure           Worst          Range over samples
-================ ============== ==================
-error_mv         64.1 mV        10.0 to 64.1 mV
-range_errors     6 of 20        2 to 6
-decision_ns      1.07 ns        0.67 to 1.07 ns
-kick_mv          0.10 mV        0.095 to 0.104 mV
-================ ============== ==================
+================ ============== ==================================
+error_mv         13.1 mV        0.93 to 13.1 mV
+trip sigma       5.2 mV         3.9 to 5.2 mV over the comparators
+check_errors     0              0 in every sample
+decision_ns      1.96 ns        1.32 to 1.96 ns
+kick_mv          0.13 mV        0.114 to 0.132 mV
+================ ============== ==================================
 
-Three of the 30 samples exceed 40 mV, each through one search that ended far from its threshold
-(for example ``trip_2l_mv`` = -60.9 mV). We have not separated mismatch offset from the memory
-effect below in those samples.
+The 30 runs took 271 s of user and 5 s of system CPU (141 s on two cores).
 
-Open problem
-------------
-
-The decisions near the threshold lean towards the previous decision. After a decision of one
-sign, an input 10 mV on the other side of the threshold can be decided with the old sign, while
-the same input after a decision of its own sign is decided correctly. We have not yet found the
-node that carries this memory. A buffered NOR latch in place of the NAND latch, precharge devices
-on xp and xn, and an RC delay on the tail gate did not remove it.
-
-The searches approach each threshold from one side, so on their own they would hide this, which
-is why ``error_mv`` also takes the range decisions into account.
+LATCH leads the amplify phase by about 1.9 ns in the stages, so the comparator's output settles
+before the amplify phase begins. The clocks bench with the clock generator, both stages'
+comparators and the decision logic (``signoff sim signoff/sacora.toml clocks --corner ss_cold
+--samples 0``, schematic, 22.9 s) gives ``decide_ns`` = 1.09 ns from P1EB to the stage-1
+comparator's output and ``dac_ns`` = 0.66 ns from P2 to the slowest DAC select, against 3 ns.
