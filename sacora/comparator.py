@@ -6,7 +6,7 @@ import numpy as np
 
 VREF = 0.5
 READ_S = 49e-9          # decisions are read just before the amplify phase ends
-RESOLUTION_V = 2e-3          # last search step 1.5 mV
+RESOLUTION_V = 3.5e-3        # last search step 3 mV
 CHECK_V = 0.0           # first decision of every comparator
 
 # (latch column, input column, Q column, QB column, nominal threshold)

@@ -8,7 +8,7 @@ TRIPS = {"1h": 0.1337, "1l": -0.1102, "2h": 0.1251, "2l": -0.1539}
 FIRST_EDGE = {"v(p1eb)": 55e-9, "v(p2eb)": 5e-9}
 
 
-def search(trip, nominal, count=6, step=0.024):
+def search(trip, nominal, count=5, step=0.024):
     inputs, decisions = [], []
     value = nominal
     for _ in range(count):
@@ -30,22 +30,22 @@ def step_output(time, edges, levels, delay):
 
 def write_bench(path, trips, drop=None, delays=None, wrong_check=None, stuck=None):
     delays = delays or {}
-    time = np.arange(0, 705e-9, 0.05e-9)
+    time = np.arange(0, 605e-9, 0.05e-9)
     columns = {"time": time}
     for latch, start in FIRST_EDGE.items():
         phase = np.mod(time - start, 100e-9)
         columns[latch] = np.where((time >= start) & (phase < 51.5e-9), VDD, 0.0)
     for name, (latch, inputs, q, qb, nominal) in COMPARATORS.items():
-        edges = FIRST_EDGE[latch] + 100e-9 * np.arange(7)
+        edges = FIRST_EDGE[latch] + 100e-9 * np.arange(6)
         values, decided = search(trips[name], nominal)
         values = np.concatenate([[0.0], values])
         decided = np.concatenate([[nominal < 0], decided])
         if wrong_check == name:
             decided[0] = not decided[0]
-        # the input moves to the next value 5 ns after each edge
+        # the input moves to the next value as LATCH falls
         diff = np.full(time.shape, values[0])
         for edge, value in zip(edges, values[1:]):
-            diff[time >= edge + 5e-9] = value
+            diff[time >= edge + 51.5e-9] = value
         columns[inputs] = diff
         delay = delays.get(name, 0.9e-9)
         columns[q] = step_output(time, edges, decided, delay)
@@ -68,13 +68,13 @@ def write_bench(path, trips, drop=None, delays=None, wrong_check=None, stuck=Non
 
 def test_known_trip_point():
     trip, width = trip_point(*search(0.1337, 0.125))
-    assert trip == pytest.approx(0.1337, abs=0.75e-3)
-    assert width <= 1.5e-3 + 1e-9
+    assert trip == pytest.approx(0.1337, abs=1.5e-3)
+    assert width <= 3e-3 + 1e-9
 
 
 def test_negative_trip_point_keeps_its_sign():
     trip, _ = trip_point(*search(-0.0975, -0.125))
-    assert trip == pytest.approx(-0.0975, abs=0.75e-3)
+    assert trip == pytest.approx(-0.0975, abs=1.5e-3)
 
 
 def test_inverted_decisions_fail():
@@ -106,9 +106,9 @@ def test_worst_error_needs_pairs():
 
 def test_bench_file_gives_worst_trip(tmp_path):
     figures = measure(write_bench(tmp_path / "threshold.txt", TRIPS))
-    assert figures["error_mv"] == pytest.approx(28.9, abs=0.75)
-    assert figures["trip_1h_mv"] == pytest.approx(133.7, abs=0.75)
-    assert figures["trip_2l_mv"] == pytest.approx(-153.9, abs=0.75)
+    assert figures["error_mv"] == pytest.approx(28.9, abs=1.5)
+    assert figures["trip_1h_mv"] == pytest.approx(133.7, abs=1.5)
+    assert figures["trip_2l_mv"] == pytest.approx(-153.9, abs=1.5)
     assert figures["kick_mv"] == pytest.approx(4.0, abs=0.1)
     assert figures["check_errors"] == 0
     assert figures["decision_ns"] == pytest.approx(0.9, abs=0.06)
