@@ -21,8 +21,8 @@ and refb sit at REFH and REFL. The comparison runs as follows:
   level, so their charge injection is the same on both sides and does not depend on the input.
 - One NOR delay later ``trk`` falls and opens the input and reference switches.
 - One inverter delay after that ``clk`` rises and pulls every bottom plate to VSS. The C_IN
-  plates and the C_REF plates fall with the same time constant (MDP is four times MDA on four
-  times the capacitance).
+  plates and the C_REF plates fall with about the same time constant (MDP is four times MDA on
+  four times the capacitance).
 - About 0.2 ns later ``fire`` rises, through a weak inverter and an ``inv_1``. It turns off the
   precharge devices and turns on the tail, and the StrongARM compares gates that have settled.
 - The StrongARM holds its decision through the amplify phase. Two inverters buffer outa and
@@ -135,13 +135,14 @@ At the old sizes the input pair gave 11 mV per comparator, and the cross pairs 5
 threshold), 6.7 (NMOS length) and 6.7 mV (PMOS threshold). Together that is about 15.5 mV. The
 worst of 120 to 180 comparators lies near three sigma, about 45 mV, and the memory came on top
 of that in the committed cell's 64 mV. Each gate volt was worth two input volts, because the
-gates saw only about 4 / 8 of the input (C_X and the gate load). The switches, the precharge devices and the capacitors contribute
-nothing measurable. The unit capacitors' 0.4 % mismatch moves the trip point by about 0.5 mV.
+gates saw only about 4 / 8 of the input (C_X and the gate load). The switches and the
+precharge devices contribute nothing measurable, and the unit capacitors' 0.4 % mismatch moves
+the trip point by about 0.5 mV.
 
 The fix is therefore in the latch and in the divider. Dropping C_X and C_REF's second unit raises
 the gates' share of the input, the input pair has four times the area, and the cross pairs
 use L = 0.3 um. At the new sizes the split adds up to about 4.7 mV per comparator, against a
-sigma of 3.9 to 5.2 mV in the mismatch run below. The old sizes were split on the cell with
+sigma of 4.1 to 5.3 mV in the mismatch run below. The old sizes were split on the cell with
 the latch delay made by a ``dlygate4sd1_1``, the new ones on the cell as drawn.
 
 Memory between decisions
@@ -150,8 +151,8 @@ Memory between decisions
 Two copies of the committed cell, fed the same input exactly at the threshold after decisions
 of opposite sign, diverged 0.3 ns into the evaluation, each towards its own last decision, while
 every internal node had reset to the same level within 10 uV. The memory was in the NAND SR latch
-on outa and outb. A NAND input's capacitance depends on the state of the other input, so the
-output node of the side that had decided low carried more capacitance and fell more slowly.
+on outa and outb. A NAND input's capacitance depends on the state of the other input, so outa
+and outb carried different loads depending on what the latch held.
 Two inverters now load outa and outb equally whatever the latch holds, and the latch is made of
 NOR gates on their outputs. With that change the two copies decide identically at the threshold.
 
@@ -176,11 +177,13 @@ Measurements
 
 ``benches/threshold.sp`` runs the four comparators of both stages as they are wired and clocked
 in the stages. Each decides 0 V first, which lies 125 mV on a known side of its threshold, and
-then searches its trip point from the nominal threshold in six steps of 24 mV halving to
-1.5 mV, which covers +-46.5 mV. The search input moves 4 ns after each LATCH edge, and every
-decision is read 49 ns after it, just before the comparator's amplify phase ends. The operating
-point holds stage 2 in its tracking phase, so its first edge at 5 ns decides on a full sample.
-Stage 1 starts in its amplify phase and first decides at 55 ns.
+then searches its trip point from the nominal threshold in five decisions, with steps of 24 mV
+halving to 3 mV. That covers +-45 mV and brackets the trip point to 3 mV. The search input moves
+as LATCH falls and the comparator starts to track, and every decision is read 49 ns after its
+LATCH edge, just before the comparator's amplify phase ends. P2 first rises at 56.9 ns, so the
+operating point holds all four comparators in their tracking phase with no latch to resolve,
+and stage 2's first edge at 5 ns decides on a full sample. Stage 1 first decides at 55 ns. The
+run ends at 605 ns.
 
 ``python3 -m sacora.comparator`` prints the trip points, the number of wrong 0 V decisions
 (``check_errors``), the slowest LATCH-to-output delay over the decisions that flip a latch
@@ -188,12 +191,31 @@ Stage 1 starts in its amplify phase and first decides at 55 ns.
 ``error_mv``. A wrong 0 V decision puts the trip point at least 125 mV away, and ``error_mv`` is
 the larger of that and the worst search result.
 
-The deck uses trapezoidal integration with a largest step of 10 ns. With gear one mismatch sample
-in 30 stopped with "timestep too small" on refp during a decision, and trapezoidal integration
-also needed 12 to 17 % fewer Newton iterations. The search input moves as a 2 ns triangle
-rather than a 1 ns pulse, because the pulse's four sharp corners cost a third of every cycle's
-time steps. Every run below found its operating point by gmin
-stepping, with no transient operating point.
+Nearly all of the CPU time goes into the device models at the clock edges, about 25 time steps
+for each decision and each reset. We kept the cost down as follows:
+
+- four comparators and six decisions each, against six comparators and ten judged decisions
+  each before
+- the search input moves during a reset, whose short time steps it shares, instead of in a
+  window of its own
+- P2EB stays high after stage 2's last decision, and P2 stays low until 56.9 ns, which saves
+  two resets that nothing reads
+- trapezoidal integration with a largest step of 10 ns, which needed 12 to 17 % fewer Newton
+  iterations than gear. With gear one mismatch sample in 30 also stopped with "timestep too
+  small" on refp during a decision.
+
+A hand run of the deck at ss_cold took 2877 Newton iterations at 699 time points and 5.5 s of
+CPU in ngspice, 1.4 s of it reading the netlist. The CPU time of the same work moved by up to a
+third with the load of the other work on the machine.
+
+These settings cost accuracy near the trip point. In a deck that fed one +Vref / 4 comparator
+pairs of inputs from 120.5 to 129.5 mV in 1.5 mV steps, each after a decision of either sign,
+the bench's settings decided some inputs within about 3 mV of the threshold differently from
+one cycle to the next. With gear, reltol 1e-4 and a 0.2 ns largest step every decision was the
+same in every cycle and after either sign, with the trip point between 125.0 and 126.5 mV at
+ss_cold, both at 1.14 and at 1.26 V. The threshold figures therefore carry about 3 mV of
+numerical uncertainty, which the 40 mV limit leaves room for. Every run below found its
+operating point by gmin stepping, with no transient operating point.
 
 Nominal figures come from ``signoff sim signoff/sacora.toml threshold --corner CORNER --samples 0
 -j 1`` on the schematic. The crossed corners add ``--at vdd=V`` and ``--at temp=T``.
@@ -202,16 +224,18 @@ Nominal figures come from ``signoff sim signoff/sacora.toml threshold --corner C
 Corner                     error (mV) 0 V errors   decision   kickback  CPU (s)
                                                    (ns)       (mV)
 ========================== ========== ============ ========== ========= ==========
-tt (1.2 V, 27 C)           0.75       0 of 4       0.91       0.113     11.7
-ss_cold (1.14 V, -40 C)    0.56       0 of 4       1.30       0.123     10.6
-ss_hot (1.14 V, 105 C)     0.57       0 of 4       1.20       0.111     10.7
-ff_hot (1.26 V, 105 C)     1.08       0 of 4       1.12       0.133     11.6
-ss_cold at 1.26 V          3.26       0 of 4       1.21       0.113     11.6
-ff_hot at 1.14 V           0.93       0 of 4       1.41       0.119     11.6
-tt at 1.14 V and 105 C     0.57       0 of 4       1.10       0.107     11.5
+tt (1.2 V, 27 C)           1.52       0 of 4       1.56       0.113     9.5
+ss_cold (1.14 V, -40 C)    1.56       0 of 4       1.30       0.123     7.2
+ss_hot (1.14 V, 105 C)     1.55       0 of 4       1.20       0.111     8.2
+ff_hot (1.26 V, 105 C)     1.54       0 of 4       1.16       0.134     9.8
+ss_cold at 1.26 V          1.54       0 of 4       1.81       0.113     10.5
+ff_hot at 1.14 V           1.48       0 of 4       1.65       0.119     9.2
+tt at 1.14 V and 105 C     1.57       0 of 4       1.10       0.107     8.8
 ========================== ========== ============ ========== ========= ==========
 
-The CPU column is the user time of the whole ``signoff sim`` command, ngspice and the script.
+Every trip point lies within one 3 mV step of its threshold, so these errors are set by the
+search's resolution. The CPU column is the user time of the whole ``signoff sim`` command,
+ngspice and the script.
 
 The mismatch row, ``signoff sim signoff/sacora.toml threshold --corner ss_cold --samples 30
 -j 2`` on the schematic, meets the 40 mV limit.
@@ -219,14 +243,14 @@ The mismatch row, ``signoff sim signoff/sacora.toml threshold --corner ss_cold -
 ================ ============== ==================================
 Figure           Worst          Range over samples
 ================ ============== ==================================
-error_mv         13.1 mV        0.93 to 13.1 mV
-trip sigma       5.2 mV         3.9 to 5.2 mV over the comparators
+error_mv         13.5 mV        1.5 to 13.5 mV
+trip sigma       5.3 mV         4.1 to 5.3 mV over the comparators
 check_errors     0              0 in every sample
-decision_ns      1.96 ns        1.32 to 1.96 ns
+decision_ns      1.69 ns        1.30 to 1.69 ns
 kick_mv          0.13 mV        0.114 to 0.132 mV
 ================ ============== ==================================
 
-The 30 runs took 271 s of user and 5 s of system CPU (141 s on two cores).
+The 30 runs took 252 s of user and 5 s of system CPU (133 s on two cores).
 
 LATCH leads the amplify phase by about 1.9 ns in the stages, so the comparator's output settles
 before the amplify phase begins. The clocks bench with the clock generator, both stages'
