@@ -167,7 +167,7 @@ C {lab_pin.sym} 920 -370 0 1 {name=l97 lab=outa}
 C {lab_pin.sym} 880 -340 0 0 {name=l98 lab=outb}
 C {lab_pin.sym} 920 -310 0 1 {name=l99 lab=xp}
 C {lab_pin.sym} 920 -340 0 1 {name=l100 lab=VSS}
-T {L = 0.3 um, because 2 nm of length mismatch at 0.13 um was a quarter of the offset} 950 -350 0 0 0.2 0.2 {}
+T {L = 0.3 um, because at 0.13 um its 2 nm of length mismatch cost as much as its threshold mismatch} 950 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -340 0 0 {name=MCNN l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -370 0 1 {name=l101 lab=outb}
 C {lab_pin.sym} 1280 -340 0 0 {name=l102 lab=outa}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 920 -490 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 880 -460 0 0 {name=l106 lab=outb}
 C {lab_pin.sym} 920 -430 0 1 {name=l107 lab=outa}
 C {lab_pin.sym} 920 -460 0 1 {name=l108 lab=VDD}
-T {holds the decision through the amplify phase} 950 -470 0 0 0.2 0.2 {}
+T {holds the decision through the amplify phase, L = 0.3 um against length mismatch} 950 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -460 0 0 {name=MCPN l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -490 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 1280 -460 0 0 {name=l110 lab=outa}
