@@ -28,7 +28,7 @@ def step_output(time, edges, levels, delay):
     return out
 
 
-def write_bench(path, trips, drop=None, delays=None, wrong_check=None, stuck=None):
+def write_bench(path, trips, drop=None, delays=None, wrong_check=None, stuck=None, first=0.0):
     delays = delays or {}
     time = np.arange(0, 605e-9, 0.05e-9)
     columns = {"time": time}
@@ -38,7 +38,7 @@ def write_bench(path, trips, drop=None, delays=None, wrong_check=None, stuck=Non
     for name, (latch, inputs, q, qb, nominal) in COMPARATORS.items():
         edges = FIRST_EDGE[latch] + 100e-9 * np.arange(6)
         values, decided = search(trips[name], nominal)
-        values = np.concatenate([[0.0], values])
+        values = np.concatenate([[first], values])
         decided = np.concatenate([[nominal < 0], decided])
         if wrong_check == name:
             decided[0] = not decided[0]
@@ -129,6 +129,11 @@ def test_wrong_check_decision_sets_the_error(tmp_path, name):
     figures = measure(write_bench(tmp_path / "threshold.txt", trips, wrong_check=name))
     assert figures["check_errors"] == 1
     assert figures["error_mv"] == pytest.approx(125.0, abs=0.01)
+
+
+def test_first_input_other_than_0_v_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure(write_bench(tmp_path / "threshold.txt", TRIPS, first=0.05))
 
 
 def test_equal_outputs_fail(tmp_path):
