@@ -33,8 +33,8 @@ inputs and references, outa, outb, xp and xn to VDD. The tail is left to the inp
 gates are at VDD. The gates only move down from VDD, to between about 0.35 and 0.6 V at tt once
 the latch has fired, and float only from LATCH until the next tracking phase.
 
-The cell contains 45 transistors: 27 of its own, three ``sg13g2_nor2_1`` (12) and three
-``sg13g2_inv_1`` (6). It uses no delay cells.
+The cell contains 47 transistors: 27 of its own, three ``sg13g2_nor2_1`` (12) and four
+``sg13g2_inv_1`` (8). It uses no delay cells.
 
 ========= ========= ===================================================================
 Port      Direction Use
