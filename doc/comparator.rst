@@ -257,3 +257,6 @@ before the amplify phase begins. The clocks bench with the clock generator, both
 comparators and the decision logic (``signoff sim signoff/sacora.toml clocks --corner ss_cold
 --samples 0``, schematic, 22.9 s) gives ``decide_ns`` = 1.09 ns from P1EB to the stage-1
 comparator's output and ``dac_ns`` = 0.66 ns from P2 to the slowest DAC select, against 3 ns.
+
+The front end's power with this cell is 1.94 mW at tt (``signoff sim signoff/sacora.toml power
+--corner tt --samples 0``, schematic, 237 s of CPU), against 3.0 mW.
