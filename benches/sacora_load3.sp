@@ -35,10 +35,10 @@ xmrfn BFN SWB VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 
 * COMPARATOR INPUTS
 * Stage 3's two comparators load the residue with their input capacitors while the stage tracks. Their
-* latches and logic carry no load, so they are left out. 48 fF per side stands for both; the comparator
-* now has about 37 fF per side, so this load is light by about 26 fF.
-xcip VCM BCP cap_cmim w=5.6u l=5.6u m=1
-xcin VCM BCN cap_cmim w=5.6u l=5.6u m=1
+* latches and logic carry no load, so they are left out. 88 fF per side stands for both: an AC run of
+* sacora_cmp tracking gave 40.6 to 47.9 fF per side over the corners.
+xcip VCM BCP cap_cmim w=7.62u l=7.62u m=1
+xcin VCM BCN cap_cmim w=7.62u l=7.62u m=1
 xmcp BCP SW INP VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 xmcn BCN SW INN VSS sg13_lv_nmos w=1u l=0.3u ng=1 m=1
 xpcp BCP SWB INP VDD sg13_lv_pmos w=2u l=0.3u ng=1 m=1

@@ -110,3 +110,29 @@ start-up bench stopped at 1.05 us with the same message on node refp. Both come 
 trapezoidal integration at reltol 1e-3 made for speed, which the known trap on this machine warned of
 (gear at 1e-4 was the setting that helped). The threshold bench sets gear for itself for the same
 reason. A per-bench choice of gear where trapezoidal fails is the next step.
+
+Direct weights read on the clock edge
+-------------------------------------
+
+The first convert runs missed both weight rows (0.14 to 0.23 %), and the note above on opamp gain blamed the
+gain's droop over the swing. That does not hold by calculation: 1.3 dB of droop on a 66 dB opamp moves
+1/(A*beta) by well under 0.01 % between half and full swing. The direct fits read each residue at the middle of
+the falling edge of P2E or BCLK, where the edge already kicks the residue (at tt, 496.296 mV 0.8 ns before the
+BCLK crossing and 496.730 mV on it). The kick scales with the residue, so the direct weights came out about
+0.09 % high. The fits and the bench's quantizer now read every residue where its edge starts, at 95 % of the
+clock's high level. On the waveforms of a convert run at tt (schematic, commit 05ab362) the weight errors
+become 0.060 % and 0.028 %. That run's operating point had fallen back to a transient one, so these are design
+records and not signed figures.
+
+Loop gain measured with the wrong feedback factor
+-------------------------------------------------
+
+The first loop-gain bench rebuilt each MDAC from copies of its devices and broke the loop at the opamp gates,
+with the summing node on the far side. The summing node then never saw the input pair's 1.31 pF of gate
+capacitance, so the bench measured a feedback factor near 0.45 where the circuit has about 0.2. It reported a
+64 MHz crossover at tt. The MDAC cells now bring each loop out on a pair of pins (the outputs against the
+feedback switches, and each CMFB output against the opamp gates it drives), the stage joins them, and the
+bench instantiates the cells and cuts there by Middlebrook's double injection, so both sides keep their real
+loads. The method is tested on a two-pole loop with a loaded cut and a known margin. On the same circuit the
+new bench gives a 28.7 MHz crossover and 86 degrees at tt (``signoff sim signoff/sacora.toml loopgain --corner
+tt``, schematic, commit 05ab362), which also explains the 6.6 ns settling time constant noted above.
