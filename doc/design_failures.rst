@@ -20,7 +20,7 @@ took about 600 s per microsecond, so convert would have needed three hours a cor
   was not conclusive, because the two runs started from different operating points. The configuration now
   uses trapezoidal integration at 1e-3.
 - The stage-3 load carried two whole comparators. It now carries their input capacitors only.
-- The comparator (74 to 37 transistors), the clock generator (124 to 68) and the decision logic (64 to 44)
+- The comparator (74 to 37 transistors, 47 since the latch was isolated), the clock generator (124 to 68) and the decision logic (64 to 44)
   were redrawn with fewer cells and no delay chains where none was needed.
 - What remains is about 15 s of CPU per cycle (3147 s for the 211 cycles of convert at tt), set by about
   630 transistors and by the fine steps that every clock edge needs. A whole CI run takes 55 minutes on
@@ -41,11 +41,23 @@ Comparator threshold error and a wrong decision at ff_hot
 ---------------------------------------------------------
 
 The first comparator met its threshold at tt without mismatch, but the 30-sample run at ss_cold gave
-54.9 mV worst against 40 mV. Just before the latch fires the capacitor network holds the right
-difference. The error is made at the decision, when the StrongARM's common-mode kick returns through
-bottom-plate switches of unequal impedance and part of it turns differential. At ff_hot one comparator
-also decided wrongly for a 0 V input, most likely through leakage on its floating gates, which sit slightly
-below VSS after the NMOS gate reset.
+54.9 mV and later 64.1 mV worst against 40 mV. The latch fired on the same edge that pulled the bottom plates
+down, and the plates fell with unequal time constants, so the gate difference swung by about 12 mV during the
+decision. The offsets of the input pair and the cross pairs also counted double, because the gates saw only
+about half of the input. The latch now fires about 0.2 ns after the plates have fallen, C_X is gone, C_REF is
+one unit and the input and cross pairs are larger. A one-sigma shift of one device at a time at ss_cold
+gives about 4.7 mV per comparator in all, against 15.5 mV before, and the 30-sample run at ss_cold gives
+13.5 mV worst (``doc/comparator.rst``). At ff_hot one comparator had decided wrongly for a 0 V input, through
+gates that floated slightly below VSS after an NMOS reset. The gates now reset to VDD, and the bench's 0 V
+check finds no wrong decision at any corner.
+
+Comparator memory between decisions
+-----------------------------------
+
+The comparator leaned toward its previous decision by about 10 mV. Its NAND SR latch hung directly on the
+StrongARM outputs, and a NAND input's capacitance depends on the state of its other input, so the previous
+decision unbalanced the outputs. Two inverters now isolate a NOR SR latch, and copies of the cell with
+opposite previous decisions decide identically at the threshold.
 
 Operating point of switched-capacitor nodes
 -------------------------------------------
