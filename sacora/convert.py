@@ -13,6 +13,7 @@ from . import measure
 from .waves import WaveError, edge_starts, read_wrdata, sample
 
 PERIOD = 100e-9
+RAMP_UP = 1e-6              # supplies, references, bias and input common mode rise together
 RESET_CYCLES = 2
 RAMP_START_CYCLE = 80
 RAMP_POINTS = 128
@@ -33,7 +34,7 @@ class BenchError(RuntimeError):
 
 def ramp_source():
     """PWL text of both input pins: one ramp point per cycle, changed early in phase 1."""
-    positive, negative = ["0 0.6"], ["0 0.6"]
+    positive, negative = [f"0 0 {RAMP_UP:.4e} 0.6"], [f"0 0 {RAMP_UP:.4e} 0.6"]
     before = 0.0
     for index, value in enumerate(measure.ramp_points(RAMP_POINTS)):
         start = (RAMP_START_CYCLE + index) * PERIOD + 1e-9
@@ -55,10 +56,27 @@ def deck(root, header, netlist, stop):
         f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".include {root}/spice/sacora_fe.sp",
         f".include {root}/benches/sacora_load3.sp",
-        f".include {root}/benches/sources.sp",
+        "",
+        "* POWER-UP",
+        "* Every node starts at zero (uic) and the sources ramp together, so the front end starts itself as",
+        "* on silicon. The logic's start-up wait of 32 cycles covers it before calibration begins.",
+        f"vdd VDD 0 PWL(0 0 {RAMP_UP:.4e} {{vdd}})",
+        f"vrefp REFP_S 0 PWL(0 0 {RAMP_UP:.4e} 0.85)",
+        f"vrefn REFN_S 0 PWL(0 0 {RAMP_UP:.4e} 0.35)",
+        f"vvcm VCM_S 0 PWL(0 0 {RAMP_UP:.4e} 0.6)",
+        "rrefp REFP_S REFP 10",
+        "rrefn REFN_S REFN 10",
+        "rvcm VCM_S VCM 10",
+        "crefp REFP 0 100p",
+        "crefn REFN 0 100p",
+        "cvcm VCM 0 100p",
+        f"ibias VDD IBIAS PWL(0 0 {RAMP_UP:.4e} 20u)",
+        "cibias IBIAS 0 1p",
         "",
         "* CLOCK AND INPUT",
-        "vclk CLK_S 0 PULSE(0 {vdd} 0 0.2n 0.2n 49.8n 100n)",
+        "* The clock runs from the start, its high level following the supply.",
+        "vpulse PULSE_S 0 PULSE(0 1 0 0.2n 0.2n 49.8n 100n)",
+        "bclk CLK_S 0 V = v(PULSE_S) * v(VDD)",
         "rclk CLK_S CLK 50",
         f"vinp VINP_S 0 PWL({positive})",
         f"vinn VINN_S 0 PWL({negative})",
@@ -112,7 +130,7 @@ def deck(root, header, netlist, stop):
         "* ngspice cuts trtol to 1 for the XSPICE parts; the default of 7 gives the same residues read away",
         "* from the clock edges at a third less CPU time.",
         ".option xtrtol=7",
-        f".tran 1n {stop:.6e}",
+        f".tran 1n {stop:.6e} uic",
         ".save " + " ".join(SAVED),
         ".control",
         "set wr_singlescale",
@@ -187,6 +205,9 @@ def figures(folder):
     # Stage 1 takes the input when P1E falls, stage 2 holds res1 when P2E falls, and the back end holds
     # res2 when BCLK falls. Each is read where its edge starts.
     first = RAMP_START_CYCLE * PERIOD
+    settled = time > first - PERIOD
+    waves = {name: values[settled] for name, values in waves.items()}
+    time = waves["time"]
     samples = edge_starts(time, waves["v(xfe.p1e)"], "fall", EDGE_START)
     samples = samples[(samples > first) & (samples < first + RAMP_POINTS * PERIOD)]
     if samples.size != RAMP_POINTS:
