@@ -45,16 +45,18 @@ xmtp SUMP P1E VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 xmtn SUMN P1E VCMI VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 
 * INPUT SWITCHES
-* 20/60 um at L = 0.3 um holds the tracking delay's spread over the input range to 0.1 ns at tt. The PMOS
-* is three times wider because the delay peaks above mid-rail, where the NMOS fades first.
-xmisp BSP SWIN VINP VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
-xpisp BSP SWINB VINP VDD sg13_lv_pmos w=60u l=0.3u ng=12 m=1
-xmifp BFP SWIN VINP VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
-xpifp BFP SWINB VINP VDD sg13_lv_pmos w=60u l=0.3u ng=12 m=1
-xmisn BSN SWIN VINN VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
-xpisn BSN SWINB VINN VDD sg13_lv_pmos w=60u l=0.3u ng=12 m=1
-xmifn BFN SWIN VINN VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
-xpifn BFN SWINB VINN VDD sg13_lv_pmos w=60u l=0.3u ng=12 m=1
+* The PMOS wells sit on VCM rather than VDD, which takes the body effect off the PMOS near mid-rail and
+* halves the tracking delay's spread at ss_cold. The source junction is forward biased by at most 0.25 V
+* at full scale. L = 0.2 um for the PMOS keeps its channel transit time short at low overdrive; the NMOS
+* stays at 0.3 um, where its halo gives the lowest threshold.
+xmisp BSP SWIN VINP VSS sg13_lv_nmos w=26u l=0.3u ng=5 m=1
+xpisp BSP SWINB VINP VCM sg13_lv_pmos w=78u l=0.2u ng=15 m=1
+xmifp BFP SWIN VINP VSS sg13_lv_nmos w=26u l=0.3u ng=5 m=1
+xpifp BFP SWINB VINP VCM sg13_lv_pmos w=78u l=0.2u ng=15 m=1
+xmisn BSN SWIN VINN VSS sg13_lv_nmos w=26u l=0.3u ng=5 m=1
+xpisn BSN SWINB VINN VCM sg13_lv_pmos w=78u l=0.2u ng=15 m=1
+xmifn BFN SWIN VINN VSS sg13_lv_nmos w=26u l=0.3u ng=5 m=1
+xpifn BFN SWINB VINN VCM sg13_lv_pmos w=78u l=0.2u ng=15 m=1
 
 * CALIBRATION HOLD SWITCHES
 * Small: the held level is DC and settles within 2 ns.
