@@ -8,3 +8,6 @@ sampling: netlists
 	for corner in $(RECORD_CORNERS); do \
 	  signoff sim signoff/sacora.toml sampling --corner $$corner -j 1 | tee build/records/sampling_$$corner.txt; \
 	done
+	signoff sim signoff/sacora.toml sampling --corner ss_cold --at vdd=1.26 -j 1 | tee build/records/sampling_ss_cold_1v26.txt
+	signoff sim signoff/sacora.toml sampling --corner ff_hot --at vdd=1.14 -j 1 | tee build/records/sampling_ff_hot_1v14.txt
+	signoff sim signoff/sacora.toml sampling --corner tt --at vdd=1.14 --at temp=105 -j 1 | tee build/records/sampling_tt_1v14_105c.txt
