@@ -148,3 +148,27 @@ bench instantiates the cells and cuts there by Middlebrook's double injection, s
 loads. The method is tested on a two-pole loop with a loaded cut and a known margin. On the same circuit the
 new bench gives a 28.7 MHz crossover and 86 degrees at tt (``signoff sim signoff/sacora.toml loopgain --corner
 tt``, schematic, commit 05ab362), which also explains the 6.6 ns settling time constant noted above.
+
+Operating point of the whole front end
+--------------------------------------
+
+The convert deck's operating point failed at every corner, and ngspice fell back to a transient operating
+point at tt and gave up at ss_cold. The bench quantizer computes ``floor(v(HELD)*4096/1.25 + 2048)``. At the
+operating point the residue is zero, so the code sits exactly on a step and all twelve bits flip between 2047
+and 2048 from one Newton iteration to the next. Rounding instead of truncating lets the operating point
+converge at tt, ss_hot and ff_hot, but at ss_cold it still fails with the quantizer's behavioural sources in
+the deck, and the mechanism was not found. The rppd warnings about vmax are not an over-voltage, because the
+kit's vmax defaults to 9.9e9 V. They show Newton running away from the ideal 20 uA bias source on its first
+iteration. Convert now starts from a power-up that it makes itself (every node at zero, sources ramping in
+1 us, as the startup bench does), which needs no operating point and is what the logic's 32-cycle start-up
+wait was meant for. Every other bench is refused when its log shows the transient fallback.
+
+Tracking-delay spread at ss_cold and ss_hot
+-------------------------------------------
+
+The stage-1 sampling network's delay varied by 0.231 ns over the input range at ss_cold and 0.126 ns at
+ss_hot, against 0.1 ns. Widening the switches ran out of effect, because near mid-rail the PMOS body effect
+and the channel's transit time at low overdrive set the spread. The PMOS wells of the input switches now sit
+on VCM, which halves the PMOS resistance swing, and the PMOS uses L = 0.2 um. The spread is 0.090 ns at
+ss_cold and 0.061 ns at ss_hot, and at most 0.055 ns at the crossed corners (``doc/sampling.rst``). The source
+junctions are forward biased by at most 0.25 V at full scale, which leaks about 6 nA per device at 105 C.
