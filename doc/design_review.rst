@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design by readers who had no part in it, working concrete cases through it by
-calculation. A second reading of the plan and the specification raised two more cases. Every case below held
-for the plan as it stood. The table gives the failing case, its severity, the fix, and the run that covers it.
+calculation. A second reading of the plan and the specification raised two more cases (9 and 10). After the
+first whole-circuit runs the plan gained its CPU budget, the sampling instants and the layout, and a further
+reading of the plan and of the landed project raised cases 11 to 16. Every case below held for the plan or
+the project as it stood. The table gives the failing case, its severity, the fix, and the run that covers it.
 A run named as pending is listed in ``signoff/pending`` and has not been made yet.
 
 .. list-table::
@@ -80,3 +82,54 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - The logic test gives the two stages unequal ratio errors of opposite sign (+1 % and -0.7 %) and
        requires both weights within 0.1 % and the ramp within 1 LSB.
      - ``tests/test_cal_logic.py``. The self-checking bench around the model is pending.
+   * - 11
+     - The CPU budget did not close: convert took 36 CPU-minutes a corner, offset 26 for its 30 samples,
+       threshold 10, settle 9 and startup 7, so the whole run with every row built would need about 200
+       CPU-minutes, beyond what 2 cores finish in 120 minutes.
+     - high
+     - ``.option xtrtol=7`` in convert, mismatch benches that settle in a few cycles per polarity, shorter
+       settle, startup and threshold decks, and the circuit fault aimed at loopgain. Each long bench's CPU
+       time is recorded.
+     - The README's CPU table, from the whole run of ``.ci/run``.
+   * - 12
+     - Once sacora_mdac1 is drawn, the opamp gates and CMFB control nodes lie inside one flat extracted
+       netlist, so a loop-gain bench that cuts there has no place to cut. The landed bench also rebuilt the
+       MDAC from copies of its devices and cut where the summing node lost the input pair's 1.31 pF, so it
+       measured a feedback factor near 0.45 where the circuit has about 0.2.
+     - high
+     - Each MDAC brings its loops out on pairs of pins (FBP and FBN against the outputs, VCMFBC against VCMFBA,
+       VBNC against VBNA) that the stage joins. The bench instantiates the MDAC cells with stage 2 or the
+       stage-3 network as load and cuts there by double injection, so both sides keep their loads.
+     - ``loopgain`` (pm_stage1_deg, pm_stage2_deg, pm_cm_deg) at every corner, and the double-injection
+       test on a loop of known margin in ``tests/test_stability.py``.
+   * - 13
+     - Dropping every estimated wire load of stage 1 when the MDAC is drawn would also drop the routes from
+       its pins to stage 2 and the comparators, which lie outside the drawn cell.
+     - medium
+     - The estimated wiring sits in its own subcircuits (sacora_wires1, sacora_wires2), so the summing-node
+       loads inside the drawn cell can be dropped alone.
+     - ``settle`` and ``loopgain``, which instantiate the same wiring. The extracted runs are pending with
+       the layout.
+   * - 14
+     - A patch to OTA1's schematic no longer reaches any bench once stage 1 is simulated extracted, and a
+       unit capacitor moved off the common centroid is seen by no check.
+     - medium
+     - The circuit fault is planted in OTA2, which stays schematic, and is caught by pm_stage2. The layout
+       fault is to be one that DRC or LVS catches.
+     - The faults check of ``signoff/sacora.toml``. The layout fault is pending with the layout.
+   * - 15
+     - The direct fits read each residue at the middle of the P2E or BCLK falling edge, where the edge
+       already kicks it (496.296 mV before the edge, 496.730 mV on it at tt), so the direct weights came out
+       about 0.09 % high and both weight rows failed.
+     - high
+     - Every residue, and the bench quantizer, is read where its clock edge starts (95 % of the clock's high
+       level).
+     - ``convert`` (weight1_error_pct, weight2_error_pct) at every corner, and the edge tests in
+       ``tests/test_waves.py``.
+   * - 16
+     - The convert deck's operating point never converged: ngspice fell back to a transient operating
+       point at tt and gave up at ss_cold, so convert had no figure at ss_cold.
+     - high
+     - Convert starts from a power-up that it makes itself, and every bench with an operating point is
+       refused when its log shows the transient fallback.
+     - ``convert`` at every corner, and ``sacora.oplog`` after every deck with an operating point.
