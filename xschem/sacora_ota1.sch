@@ -14,18 +14,18 @@ C {lab_pin.sym} -20 -400 0 0 {name=p2 lab=VBP}
 C {lab_pin.sym} 20 -370 0 1 {name=p3 lab=TAIL}
 C {lab_pin.sym} 20 -400 0 1 {name=p4 lab=VDD}
 T {1 uA/um, low VDS at ss_cold} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MINP l=1.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MINP l=0.75u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=p5 lab=TAIL}
 C {lab_pin.sym} -220 -200 0 0 {name=p6 lab=INP}
 C {lab_pin.sym} -180 -170 0 1 {name=p7 lab=AP}
 C {lab_pin.sym} -180 -200 0 1 {name=p8 lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MINN l=1.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MINN l=0.75u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p9 lab=TAIL}
 C {lab_pin.sym} 180 -200 0 0 {name=p10 lab=INN}
 C {lab_pin.sym} 220 -170 0 1 {name=p11 lab=AN}
 C {lab_pin.sym} 220 -200 0 1 {name=p12 lab=TAIL}
-T {0.7 uA/um for gm, L = 1.5 um for output resistance
-own well on TAIL for headroom} -380 -300 0 0 0.2 0.2 {}
+T {W/L of the VCMI replica at L = 0.75 um, so Cgg stays near a third
+of Cs + Cf and the feedback factor near 0.37; own well on TAIL} -380 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1P l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=p13 lab=AP}
 C {lab_pin.sym} -220 0 0 0 {name=p14 lab=VBN}
@@ -79,8 +79,8 @@ C {lab_pin.sym} 800 30 0 1 {name=p46 lab=XP}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CCN model=cap_cmim w=25.75e-6 l=25.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=p47 lab=OUTN}
 C {lab_pin.sym} 1200 30 0 1 {name=p48 lab=XN}
-T {1.0 pF, sets the unity-gain frequency with the input gm;
-trimmed from 1.2 pF for 40 ns settling, 75 deg left at ff_hot} 840 40 0 0 0.2 0.2 {}
+T {1.0 pF: 40 to 52 MHz crossover with the real feedback factor,
+88 deg or more at every corner} 840 40 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -600 0 0 {name=p49 lab=VDD}
 C {iopin.sym} -700 -570 0 0 {name=p50 lab=VSS}
 C {ipin.sym} -700 -540 0 0 {name=p51 lab=INP}
@@ -92,3 +92,12 @@ C {opin.sym} -700 -390 0 0 {name=p56 lab=AN}
 C {ipin.sym} -700 -360 0 0 {name=p57 lab=VBN}
 C {ipin.sym} -700 -330 0 0 {name=p58 lab=VBP}
 C {ipin.sym} -700 -300 0 0 {name=p59 lab=VCMFB}
+T {NEUTRALIZATION} -260 -760 0 0 0.3 0.3 {}
+T {20 fF, about 80 % of the input pair's gate-drain overlap: the first-stage
+swing (vout/22) no longer pulls charge off Cf; kept under 100 % at every corner} 260 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -700 0 0 {name=CNP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -730 0 1 {name=p60 lab=INP}
+C {lab_pin.sym} -200 -670 0 1 {name=p61 lab=AN}
+C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=CNN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -730 0 1 {name=p62 lab=INN}
+C {lab_pin.sym} 200 -670 0 1 {name=p63 lab=AP}

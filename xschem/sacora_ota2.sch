@@ -14,18 +14,18 @@ C {lab_pin.sym} -20 -400 0 0 {name=p2 lab=VBP}
 C {lab_pin.sym} 20 -370 0 1 {name=p3 lab=TAIL}
 C {lab_pin.sym} 20 -400 0 1 {name=p4 lab=VDD}
 T {1 uA/um, low VDS at ss_cold} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MINP l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MINP l=0.75u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=p5 lab=TAIL}
 C {lab_pin.sym} -220 -200 0 0 {name=p6 lab=INP}
 C {lab_pin.sym} -180 -170 0 1 {name=p7 lab=AP}
 C {lab_pin.sym} -180 -200 0 1 {name=p8 lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MINN l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MINN l=0.75u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p9 lab=TAIL}
 C {lab_pin.sym} 180 -200 0 0 {name=p10 lab=INN}
 C {lab_pin.sym} 220 -170 0 1 {name=p11 lab=AN}
 C {lab_pin.sym} 220 -200 0 1 {name=p12 lab=TAIL}
-T {0.7 uA/um for gm, L = 1.5 um for output resistance
-own well on TAIL for headroom} -380 -300 0 0 0.2 0.2 {}
+T {W/L of the VCMI replica at L = 0.75 um, so Cgg stays near a third
+of Cs + Cf and the feedback factor near 0.37; own well on TAIL} -380 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1P l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=p13 lab=AP}
 C {lab_pin.sym} -220 0 0 0 {name=p14 lab=VBN}
@@ -91,3 +91,12 @@ C {opin.sym} -700 -390 0 0 {name=p56 lab=AN}
 C {ipin.sym} -700 -360 0 0 {name=p57 lab=VBN}
 C {ipin.sym} -700 -330 0 0 {name=p58 lab=VBP}
 C {ipin.sym} -700 -300 0 0 {name=p59 lab=VCMFB}
+T {NEUTRALIZATION} -260 -760 0 0 0.3 0.3 {}
+T {10 fF, about 80 % of the input pair's gate-drain overlap: the first-stage
+swing (vout/22) no longer pulls charge off Cf; kept under 100 % at every corner} 260 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -700 0 0 {name=CNP model=cap_cmim w=2.55e-6 l=2.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -730 0 1 {name=p60 lab=INP}
+C {lab_pin.sym} -200 -670 0 1 {name=p61 lab=AN}
+C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=CNN model=cap_cmim w=2.55e-6 l=2.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -730 0 1 {name=p62 lab=INN}
+C {lab_pin.sym} 200 -670 0 1 {name=p63 lab=AP}
