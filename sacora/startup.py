@@ -11,6 +11,9 @@ from .waves import WaveError, crossings, read_wrdata, sample
 TARGET = 0.6
 TOLERANCE = 0.01
 
+# The edge that ends the amplify phase kicks the outputs, so each stage is read this long before it.
+GUARD = 1e-9
+
 
 def settle_time(instants, values, target=TARGET, tolerance=TOLERANCE):
     """The first instant after which every sample stays within tolerance of target."""
@@ -26,7 +29,7 @@ def settle_time(instants, values, target=TARGET, tolerance=TOLERANCE):
 
 
 def stage_settle_ns(waves):
-    """Settling of each stage's common mode, sampled at the end of its amplify phase."""
+    """Settling of each stage's common mode, sampled just before its amplify phase ends."""
     times = waves["time"]
     found = {}
     for stage, (positive, negative, phase) in {
@@ -36,7 +39,8 @@ def stage_settle_ns(waves):
         for name in (positive, negative, phase):
             if name not in waves:
                 raise WaveError(f"the record has no {name}")
-        ends = crossings(times, waves[phase], 0.5 * waves[phase].max(), "fall")
+        ends = crossings(times, waves[phase], 0.5 * waves[phase].max(), "fall") - GUARD
+        ends = ends[ends >= times[0]]
         if ends.size < 5:
             raise WaveError(f"{phase} falls only {ends.size} times")
         common = 0.5 * (sample(times, waves[positive], ends) + sample(times, waves[negative], ends))

@@ -37,9 +37,20 @@ def stages(period=100e-9, cycles=40, settle1=1.2e-6, settle2=0.8e-6):
 @pytest.mark.parametrize("first, second", [(1.2e-6, 0.8e-6), (0.8e-6, 1.2e-6)])
 def test_each_stage_is_sampled_at_its_own_phase(first, second):
     settled = stage_settle_ns(stages(settle1=first, settle2=second))
-    # Stage 1 is sampled where phase 2 falls (whole periods), stage 2 where phase 1 falls (half periods).
-    assert settled["stage1"] == pytest.approx(first * 1e9 + 100, abs=1)
-    assert settled["stage2"] == pytest.approx(second * 1e9 + 50, abs=1)
+    # Stage 1 is read 1 ns before phase 2 falls (whole periods), stage 2 1 ns before phase 1 falls (half periods).
+    assert settled["stage1"] == pytest.approx(first * 1e9 + 100 - 1, abs=0.3)
+    assert settled["stage2"] == pytest.approx(second * 1e9 + 50 - 1, abs=0.3)
+
+
+def test_the_kick_on_the_edge_is_not_read():
+    waves = stages(settle1=0.5e-6, settle2=0.5e-6)
+    time = waves["time"]
+    near_edge = (time % 50e-9 < 0.6e-9) | (time % 50e-9 > 49.6e-9)
+    for name in ("v(xfe.res1p)", "v(xfe.res1n)", "v(resp)", "v(resn)"):
+        waves[name] = waves[name] + np.where(near_edge, 0.05, 0.0)
+    settled = stage_settle_ns(waves)
+    assert settled["stage1"] == pytest.approx(600 - 1, abs=0.3)
+    assert settled["stage2"] == pytest.approx(550 - 1, abs=0.3)
 
 
 def test_missing_vector_fails():
