@@ -12,19 +12,20 @@ C {sg13g2_pr/cap_cmim.sym} -500 0 0 0 {name=CSON model=cap_cmim w=7.07e-6 l=7.07
 C {lab_pin.sym} -500 -30 0 1 {name=c3 lab=OUTN}
 C {lab_pin.sym} -500 30 0 1 {name=c4 lab=VCMFB}
 T {sense, 75 fF} -740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -700 200 0 0 {name=CROP1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 200 0 0 {name=CROP1 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -700 170 0 1 {name=c5 lab=TOP1}
 C {lab_pin.sym} -700 230 0 1 {name=c6 lab=BOP1}
-C {sg13g2_pr/cap_cmim.sym} -500 200 0 0 {name=CROP2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 200 0 0 {name=CROP2 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 170 0 1 {name=c7 lab=TOP2}
 C {lab_pin.sym} -500 230 0 1 {name=c8 lab=BOP2}
-C {sg13g2_pr/cap_cmim.sym} -700 400 0 0 {name=CRON1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 400 0 0 {name=CRON1 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -700 370 0 1 {name=c9 lab=TON1}
 C {lab_pin.sym} -700 430 0 1 {name=c10 lab=BON1}
-C {sg13g2_pr/cap_cmim.sym} -500 400 0 0 {name=CRON2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 400 0 0 {name=CRON2 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 370 0 1 {name=c11 lab=TON2}
 C {lab_pin.sym} -500 430 0 1 {name=c12 lab=BON2}
-T {refresh, 37.5 fF, half the sense value} -740 460 0 0 0.2 0.2 {}
+T {refresh, 75 fF, equal to the sense value: the loop regains its charge
+within a few cycles of start-up} -740 460 0 0 0.2 0.2 {}
 T {FIRST-STAGE LOOP CAPACITORS} -760 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -700 800 0 0 {name=CSAP model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -700 770 0 1 {name=c13 lab=AP}
@@ -33,19 +34,19 @@ C {sg13g2_pr/cap_cmim.sym} -500 800 0 0 {name=CSAN model=cap_cmim w=5.77e-6 l=5.
 C {lab_pin.sym} -500 770 0 1 {name=c15 lab=AN}
 C {lab_pin.sym} -500 830 0 1 {name=c16 lab=VBN}
 T {sense, 50 fF, kept small on the high-impedance nodes} -740 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -700 1000 0 0 {name=CRAP1 model=cap_cmim w=4.08e-6 l=4.08e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 1000 0 0 {name=CRAP1 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -700 970 0 1 {name=c17 lab=TAP1}
 C {lab_pin.sym} -700 1030 0 1 {name=c18 lab=BAP1}
-C {sg13g2_pr/cap_cmim.sym} -500 1000 0 0 {name=CRAP2 model=cap_cmim w=4.08e-6 l=4.08e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 1000 0 0 {name=CRAP2 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 970 0 1 {name=c19 lab=TAP2}
 C {lab_pin.sym} -500 1030 0 1 {name=c20 lab=BAP2}
-C {sg13g2_pr/cap_cmim.sym} -700 1200 0 0 {name=CRAN1 model=cap_cmim w=4.08e-6 l=4.08e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 1200 0 0 {name=CRAN1 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -700 1170 0 1 {name=c21 lab=TAN1}
 C {lab_pin.sym} -700 1230 0 1 {name=c22 lab=BAN1}
-C {sg13g2_pr/cap_cmim.sym} -500 1200 0 0 {name=CRAN2 model=cap_cmim w=4.08e-6 l=4.08e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 1200 0 0 {name=CRAN2 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 1170 0 1 {name=c23 lab=TAN2}
 C {lab_pin.sym} -500 1230 0 1 {name=c24 lab=BAN2}
-T {refresh, 25 fF} -740 1260 0 0 0.2 0.2 {}
+T {refresh, 50 fF, equal to the sense value} -740 1260 0 0 0.2 0.2 {}
 T {OUTPUT LOOP SWITCHES} -40 -160 0 0 0.3 0.3 {}
 T {0.5/1 um at L = 0.3 um, they only move the refresh charge} 400 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNO1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
