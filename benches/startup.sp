@@ -34,7 +34,7 @@ xfe VDD 0 VINP VINN REFP REFN VCM IBIAS CLK 0 0 0 0 0 0 0
 + D1_1 D1_0 D2_1 D2_0 RESP RESN BCLK sacora_fe
 xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3
 
-.tran 1n 3u uic
+.tran 5n 2.2u uic
 .save v(xfe.res1p) v(xfe.res1n) v(RESP) v(RESN) v(xfe.p1) v(xfe.p2)
 
 .control

@@ -1,9 +1,34 @@
-# OPAMP GAIN RECORD
+# OPAMP RECORDS
 OTA_CORNERS := tt ss_cold ss_hot ff_hot
+# Crossed corners: slow process at the high supply, fast and typical process at the low supply, hot
+OTA_CROSSED := ss_cold:vdd=1.26 ff_hot:vdd=1.14 tt:vdd=1.14,temp=105
 
-.PHONY: ota-gain
+.PHONY: ota-gain ota-settle ota-startup ota-offset ota-crossed
+
 ota-gain: netlists
 	@mkdir -p build/records
 	set -o pipefail; for corner in $(OTA_CORNERS); do \
 	  signoff sim signoff/sacora.toml ota_gain --corner $$corner -j 1 | tee build/records/ota_gain_$$corner.txt || exit 1; \
+	done
+
+ota-settle ota-startup: ota-%: netlists
+	@mkdir -p build/records
+	set -o pipefail; for corner in $(OTA_CORNERS); do \
+	  signoff sim signoff/sacora.toml $* --corner $$corner --out build/work/ota-$*-$$corner \
+	    | tee build/records/$*_$$corner.txt || exit 1; \
+	done
+
+ota-offset: netlists
+	@mkdir -p build/records
+	set -o pipefail; signoff sim signoff/sacora.toml offset --corner tt --samples 30 -j 2 \
+	  --out build/work/ota-offset | tee build/records/offset_tt.txt
+
+ota-crossed: netlists
+	@mkdir -p build/records
+	set -o pipefail; for point in $(OTA_CROSSED); do \
+	  corner=$${point%%:*}; at=$${point#*:}; name=$$corner-$$(echo $$at | tr ',=' '--'); \
+	  for bench in settle startup; do \
+	    signoff sim signoff/sacora.toml $$bench --corner $$corner --at $$at --out build/work/ota-$$bench-$$name \
+	      | tee build/records/$${bench}_$$name.txt || exit 1; \
+	  done; \
 	done
