@@ -39,7 +39,7 @@ lfirst xs1.xmdac.vbn QFIRST 10k
 bout QOUT 0 V = (v(RES1P) + v(RES1N)) / 2 + v(VBP0) - v(VCM)
 lout xs1.xmdac.vcmfb QOUT 10k
 
-.tran 1n 200n
+.tran 2n 200n
 .save v(RES1P) v(RES1N)
 
 .control
