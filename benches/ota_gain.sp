@@ -75,6 +75,9 @@ bsout SOUT 0 V = (v(RES1P) + v(RES1N)) / 2 + v(VBP0) - v(VCM)
 lsout xs1.xmdac.vcmfb SOUT 10k
 
 .control
+* The clock generator's latches leave Newton without a solution at ss_cold unless it starts from gmin
+* stepping.
+option noopiter
 op
 echo "ota1_output_cm = $&v(O1P)"
 echo "ota2_output_cm = $&v(O2P)"

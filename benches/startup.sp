@@ -34,6 +34,9 @@ xfe VDD 0 VINP VINN REFP REFN VCM IBIAS CLK 0 0 0 0 0 0 0
 + D1_1 D1_0 D2_1 D2_0 RESP RESN BCLK sacora_fe
 xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3
 
+* Trapezoidal integration stopped on "timestep too small" at node refp during the ramp (ss_cold at
+* 1.26 V), so this bench integrates with gear.
+.option method=gear
 .tran 5n 2.2u uic
 .save v(xfe.res1p) v(xfe.res1n) v(RESP) v(RESN) v(xfe.p1) v(xfe.p2)
 

@@ -1,7 +1,7 @@
 # OPAMP RECORDS
 OTA_CORNERS := tt ss_cold ss_hot ff_hot
 # Crossed corners: slow process at the high supply, fast and typical process at the low supply, hot
-OTA_CROSSED := ss_cold:vdd=1.26 ff_hot:vdd=1.14 tt:vdd=1.14,temp=105
+OTA_CROSSED := ss_cold:vdd=1.26 ff_hot:vdd=1.14 tt:vdd=1.14:temp=105
 
 .PHONY: ota-gain ota-settle ota-startup ota-offset ota-crossed
 
@@ -26,9 +26,10 @@ ota-offset: netlists
 ota-crossed: netlists
 	@mkdir -p build/records
 	set -o pipefail; for point in $(OTA_CROSSED); do \
-	  corner=$${point%%:*}; at=$${point#*:}; name=$$corner-$$(echo $$at | tr ',=' '--'); \
+	  corner=$${point%%:*}; at=$$(echo $${point#*:} | sed 's/^/--at /; s/:/ --at /g'); \
+	  name=$$(echo $$point | tr ':=' '--'); \
 	  for bench in settle startup; do \
-	    signoff sim signoff/sacora.toml $$bench --corner $$corner --at $$at --out build/work/ota-$$bench-$$name \
+	    signoff sim signoff/sacora.toml $$bench --corner $$corner $$at --out build/work/ota-$$bench-$$name \
 	      | tee build/records/$${bench}_$$name.txt || exit 1; \
 	  done; \
 	done
