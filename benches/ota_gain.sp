@@ -75,27 +75,6 @@ bsout SOUT 0 V = (v(RES1P) + v(RES1N)) / 2 + v(VBP0) - v(VCM)
 lsout xs1.xmdac.vcmfb SOUT 10k
 
 .control
-* The clock generator's latches leave Newton without a solution at ss_cold unless it starts from gmin
-* stepping.
-option noopiter
-op
-echo "ota1_output_cm = $&v(O1P)"
-echo "ota2_output_cm = $&v(O2P)"
-
-* Input pair of OTA1 inside stage 1, at the stage's own operating point (sampling phase)
-let cgg_ff = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgg] * 1e15
-let cgsol_ff = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgsol] * 1e15
-let cgdol_ff = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgdol] * 1e15
-let cgd_ff = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgd] * 1e15
-let gm_input_us = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[gm] * 1e6
-let second_stage_gain = @n.xs1.xmdac.xota.xm3p.nsg13_lv_nmos[gm] / (@n.xs1.xmdac.xota.xm3p.nsg13_lv_nmos[gds] + @n.xs1.xmdac.xota.xm4p.nsg13_lv_pmos[gds])
-* Static feedback factor with Cs = Cf = 500 fF and 15 fF of summing-node wiring; the gate-drain part
-* acts through the first-stage swing and is counted apart.
-let feedback_factor = 500 / (1015 + cgg_ff + cgsol_ff + cgdol_ff)
-print cgg_ff cgsol_ff cgdol_ff cgd_ff gm_input_us second_stage_gain feedback_factor
-let summing_capacitance = 1015 + cgg_ff + cgsol_ff + cgdol_ff
-set summing_capacitance = $&summing_capacitance
-
 * Differential input swept across the whole output range
 dc vid -6m 6m 5u
 let vod1 = v(O1P) - v(O1N)
@@ -141,6 +120,27 @@ if failed = 0
   echo "gain_ota2_bottom_db = $&g2_bottom"
   echo "droop_ota2_db = $&droop2"
 end
+
+* The clock generator's latches leave Newton without a solution at ss_cold unless it starts from gmin
+* stepping, while the gain sweep above needs plain Newton there, so it runs first.
+option noopiter
+op
+echo "ota1_output_cm = $&v(O1P)"
+echo "ota2_output_cm = $&v(O2P)"
+
+* Input pair of OTA1 inside stage 1, at the stage's own operating point (sampling phase)
+let cgg_ff = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgg] * 1e15
+let cgsol_ff = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgsol] * 1e15
+let cgdol_ff = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgdol] * 1e15
+let cgd_ff = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgd] * 1e15
+let gm_input_us = @n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[gm] * 1e6
+let second_stage_gain = @n.xs1.xmdac.xota.xm3p.nsg13_lv_nmos[gm] / (@n.xs1.xmdac.xota.xm3p.nsg13_lv_nmos[gds] + @n.xs1.xmdac.xota.xm4p.nsg13_lv_pmos[gds])
+* Static feedback factor with Cs = Cf = 500 fF and 15 fF of summing-node wiring; the gate-drain part
+* acts through the first-stage swing and is counted apart.
+let feedback_factor = 500 / (1015 + cgg_ff + cgsol_ff + cgdol_ff)
+print cgg_ff cgsol_ff cgdol_ff cgd_ff gm_input_us second_stage_gain feedback_factor
+let summing_capacitance = 1015 + cgg_ff + cgsol_ff + cgdol_ff
+set summing_capacitance = $&summing_capacitance
 
 * Static transfer, read 1 ns before each lengthened amplify phase ends
 tran 1n 1.8u
