@@ -10,7 +10,7 @@ ccm VCM 0 100p
 vid ID 0 0
 
 * OPAMP WITH ITS BIAS AND CMFB
-* The CMFB control nodes hold charge only. At DC they are tied through 1 GH to the level that the
+* The CMFB control nodes hold charge only. At DC they are tied through 10 kH to the level that the
 * switched-capacitor loops hold in steady state: sensed common mode plus control reference minus
 * sense reference. The behavioural sources belong to the bench.
 .subckt gain1 VDD VSS VCM ID OUTP OUTN
@@ -21,9 +21,9 @@ xcmfb VDD VSS OUTP OUTN AP AN VBN VCMFB VCM VA0 VBN0 VBP0 VSS VDD VDD VSS sacora
 einp INP VCMI ID 0 0.5
 einn INN VCMI ID 0 -0.5
 bout QOUT 0 v = (v(OUTP) + v(OUTN)) / 2 + v(VBP0) - v(VCM)
-lout VCMFB QOUT 1G
+lout VCMFB QOUT 10k
 bfirst QFIRST 0 v = (v(AP) + v(AN)) / 2 + v(VBN0) - v(VA0)
-lfirst VBN QFIRST 1G
+lfirst VBN QFIRST 10k
 .ends gain1
 
 .subckt gain2 VDD VSS VCM ID OUTP OUTN
@@ -34,9 +34,9 @@ xcmfb VDD VSS OUTP OUTN AP AN VBN VCMFB VCM VA0 VBN0 VBP0 VDD VSS VSS VDD sacora
 einp INP VCMI ID 0 0.5
 einn INN VCMI ID 0 -0.5
 bout QOUT 0 v = (v(OUTP) + v(OUTN)) / 2 + v(VBP0) - v(VCM)
-lout VCMFB QOUT 1G
+lout VCMFB QOUT 10k
 bfirst QFIRST 0 v = (v(AP) + v(AN)) / 2 + v(VBN0) - v(VA0)
-lfirst VBN QFIRST 1G
+lfirst VBN QFIRST 10k
 .ends gain2
 
 x1 VDD 0 VCM ID O1P O1N gain1
