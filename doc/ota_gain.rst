@@ -1,28 +1,30 @@
-OTA DC gain
-===========
+Opamps and common-mode feedback
+===============================
 
 Both opamps are two-stage, fully differential designs with pseudo-cascode
 compensation. A PMOS input pair with a PMOS tail drives NMOS loads made of a
 cascode device (M1) over a second device (M2), with both gates on VBN. The
 compensation capacitor runs from each output to the M1/M2 node of its own side.
-The second stage is an NMOS common source with PMOS loads on VCMFB. The OTA2
-cell is OTA1 at half width, half current and half Cc, so both run at the same
-current densities and share one bias cell.
+The second stage is an NMOS common source with PMOS loads on VCMFB. Two small
+capacitors cross-couple each first-stage output to the opposite input gate, so
+that the input pair's gate-drain overlap no longer pulls charge off Cf. OTA2
+is OTA1 at half width, half current and half capacitance, so both run at the
+same current densities and share one bias cell.
 
-.. list-table:: Device sizes of sacora_ota1 (OTA2 halves every W and Cc)
+.. list-table:: Device sizes of sacora_ota1 (OTA2 halves every W and capacitor)
    :header-rows: 1
 
    * - Device
      - W / L (um)
      - Fingers
-     - Current (tt)
+     - Current or value (tt)
    * - MTAIL
      - 160 / 0.5
      - 16
      - 155 uA
    * - MINP, MINN
-     - 120 / 1.5
-     - 12
+     - 60 / 0.75
+     - 6
      - 78 uA each
    * - M1P, M1N
      - 64 / 1
@@ -44,133 +46,425 @@ current densities and share one bias cell.
      - 25.75 x 25.75
      -
      - 1.0 pF
+   * - CNP, CNN
+     - 3.6 x 3.6
+     -
+     - 20 fF
 
-The first-stage output level is set by the first-stage common-mode loop to
-VA0, a diode copy of M3 at its own current density. VBP0 comes from a copy of
-M3 on VA0 feeding a diode copy of M4, so the output common mode follows the
-actual second-stage current rather than a mirrored one. The M4 copy is drawn
-6 % wide because its M3 partner sees a higher drain voltage than M3 does.
+Every device except the input pair runs at the current density of its copy in
+the bias cell, because the common-mode levels follow those copies. The first
+stage's output level is VA0, a diode copy of M3, and VBP0 comes from a copy of
+M3 on VA0 feeding a diode copy of M4. The input pair keeps the W/L of its copy
+(which sets VCMI so that the tail keeps about 0.25 V), at a shorter length.
 
-VCMI is generated as VDD minus 0.25 V minus the gate-source voltage of a copy of
-the input pair, so the tail keeps about 0.25 V at every corner and the input
-devices get the rest. VCMI therefore moves with the process, from 0.31 V at
-ss_cold to 0.59 V at ff_hot (0.43 V at tt).
+Each CMFB cell senses its outputs on one pair of capacitors and refreshes them
+from two pairs that alternate between the outputs and the references (VCM and
+VBP0 for the output loop, VA0 and VBN0 for the first-stage loop). The refresh
+capacitors are as large as the sense capacitors (150 fF and 100 fF in CMFB1).
+
+Gain error of the stage
+-----------------------
+
+The first landing had a 120/1.5 um input pair and an uncalibrated gain error of
+-0.63 % in both stages. We confirmed the cause with the static transfer of
+stage 1 in the gain bench: D1 is forced to 0, four inputs are converted in turn
+with a 400 ns amplify phase each, and the residue, the first-stage difference
+(AP - AN) and the summing-node difference are read 1 ns before each phase ends.
+The input pair's capacitances are read at the stage's own operating point as
+``@n.xs1.xmdac.xota.xminp.nsg13_lv_pmos[cgg]``, ``[cgsol]``, ``[cgdol]`` and
+``[cgd]``.
+
+The error has two parts:
+
+- The summing node, loaded by the input pair, lowers the feedback factor. The
+  part is (Cs + Cf + Cin) / Cf times the summing-node difference over the
+  residue, that is 1/(A·beta).
+- The first stage swings by vout/A2 at the end of the phase (A2 is the second
+  stage's gain), and the input pair's gate-drain capacitance takes
+  Cgd·(AP - AN) from the charge on Cf.
+
+The weight split is the mean error at full residue swing (±0.49 V, which
+calibration uses) less the mean error at half swing (±0.25 V, where
+conversion works). It is what the digital weights cannot follow.
+
+.. list-table:: Stage 1 static transfer at tt (schematic)
+   :header-rows: 1
+
+   * - Quantity
+     - 120/1.5 um pair
+     - 60/0.75 um pair with neutralization
+   * - Cgg, Cgs overlap, Cgd overlap (fF)
+     - 1313, 51, 47.5
+     - 314, 26, 24.2
+   * - Input pair gm (uS)
+     - 883
+     - 873
+   * - Static feedback factor
+     - 0.21
+     - 0.36
+   * - Residue over (AP - AN)
+     - 20.7
+     - 20.9
+   * - Residue over summing-node difference
+     - 1930
+     - 1435
+   * - Summing-node part (%)
+     - 0.24
+     - 0.19
+   * - Gate-drain part (%)
+     - 0.45
+     - 0.04
+   * - Gain error, half swing / full swing (%)
+     - -0.68 / -0.74
+     - -0.230 / -0.239
+   * - Weight split (%)
+     - 0.055
+     - 0.008
+
+The new column comes from ``signoff sim signoff/sacora.toml ota_gain --corner
+tt`` (100 s of CPU). The old column was made on the first landing's sizes
+with a deck of the same construction (four inputs, 600 ns amplify phases),
+run under build/ before the gain bench carried it. Its half-swing point is
+±0.16 V rather than ±0.25 V, and its common-mode loops had not fully settled,
+so its weight split is an upper bound. Both confirm the account of the error: the first stage swings by
+vout/21, and with 47.5 fF of overlap on 0.5 pF that alone is 0.45 %.
+
+The second stage's gain cannot be raised much in this process within the bias
+scheme. With M3 at L = 2 um (its width set for the same current at tt) the
+second stage's gain rose only from 21.8 to 24.1 at tt, and the output common
+mode spread from 0.590 V (ss_cold) to 0.620 V (ff_hot), because the longer
+device no longer draws its copy's current at VA0. With M4 also at 1 um the gain
+reached 28.3 at tt. Neither was taken. These were DC operating points of OTA1
+with the gain bench's CMFB model, run under build/ and not committed. The fix
+was therefore made at the other two
+factors: the input pair was shortened to 0.75 um at the W/L of its copy, which
+brings Cgg down to a third of Cs + Cf, and 20 fF of cross-coupled
+neutralization cancels about 80 % of the remaining gate-drain overlap. The
+neutralization is kept under the overlap at every corner (23.6 to 24.5 fF of
+cgdol against 20 fF), so the first stage never sees net positive feedback.
 
 Gain against output level
 -------------------------
 
-The gain is taken from the schematic netlists with benches/ota_gain.sp. Each
-OTA runs open loop with its own bias cell and CMFB cell, and the CMFB control
-nodes are held at their switched-capacitor steady state through 1 GH. The
+Each OTA runs open loop in the gain bench with its own bias cell and CMFB
+cell, and the CMFB control nodes are held at their switched-capacitor steady
+state through 10 kH (1 GH stopped the bench's transient part at ss_cold). The
 differential input is swept and the gain is the slope of the differential
-output, read at 0 V and at plus and minus 0.5 V differential (0.35 V to 0.85 V
-per side). The droop is the drop from the centre value to the lower of the two
-ends.
+output at 0 V and at ±0.5 V differential. The droop is the drop from the
+centre to the lower end.
 
-The results below were made with::
+``make ota-gain`` runs ``signoff sim signoff/sacora.toml ota_gain --corner C
+-j 1`` for every corner and keeps the output in build/records.
 
-   make ota-gain
-
-which runs ``signoff sim signoff/sacora.toml ota_gain --corner C -j 1`` for C
-in tt, ss_cold, ss_hot and ff_hot and keeps the output in build/records.
-
-.. list-table:: DC gain of both opamps (schematic)
+.. list-table:: DC gain and static transfer of both opamps (schematic)
    :header-rows: 1
 
    * - Corner
-     - OTA1 gain (dB)
-     - OTA1 droop (dB)
-     - OTA2 gain (dB)
-     - OTA2 droop (dB)
+     - Gain (dB)
+     - Droop (dB)
      - Output common mode (V)
+     - Stage-1 gain error, full swing (%)
+     - Weight split (%)
+     - CPU (s)
    * - tt
-     - 66.4
-     - 1.31
-     - 66.4
+     - 63.6
      - 1.31
      - 0.604
+     - -0.24
+     - 0.008
+     - 100
    * - ss_cold
-     - 65.1
+     - 61.9
      - 1.49
-     - 65.1
-     - 1.49
-     - 0.599
+     - 0.600
+     - -0.26
+     - 0.012
+     - 98
    * - ss_hot
-     - 61.8
-     - 2.59
-     - 61.8
-     - 2.59
+     - 59.1
+     - 2.57
      - 0.598
+     - -0.36
+     - 0.023
+     - 118
    * - ff_hot
-     - 63.5
-     - 1.75
-     - 63.5
-     - 1.75
-     - 0.608
+     - 61.8
+     - 1.71
+     - 0.609
+     - -0.31
+     - 0.013
+     - 181
 
-Every corner meets the 3 dB droop limit. None meets the 70 dB gain target, and
-ss_hot is the worst at 61.8 dB. The gain is limited by the output resistance of
-the short NMOS devices in this process (gm/gds near 30 at L = 1 um), which caps
-the second stage near 27 dB, while the first stage reaches 35 to 40 dB. The
-two ends of the swing give the same gain because the circuit is symmetric.
+OTA1 and OTA2 give the same figures. No corner reaches the 70 dB of the gain budget, and
+the shorter input pair costs 2.8 dB against the first landing (66.4 dB at tt,
+61.8 dB at ss_hot), because its output resistance is lower. Less gain serves
+here. The weight split is 0.023 % or less at every corner, against 0.1 % for
+each weight, because the feedback factor rose from 0.21 to 0.36 and the
+neutralization removed most of the part that followed the second stage's
+droop. The weights of the whole converter are judged by the convert bench,
+which was not run with these sizes.
 
-Loop gain
----------
+Settling
+--------
 
-benches/loopgain.sp breaks every loop of both stages in its amplify phase. The
-differential loop is broken at the opamp gates with the real Cs, Cf and switch
-devices, the next-stage sampling network and two comparators as load, and 50 fF
-of wiring per side. Each common-mode loop is broken at its control node (VCMFB
-or VBN). The bench's post step, ``python3 -m sacora.stability``, reads the loop
-gains that the deck writes into its run folder.
+The first landing's residue crept by 0.42 mV between 40 ns and 49.5 ns of the
+amplify phase at tt. We followed a 0.48 V step of stage 1 (capacitor load in
+place of stage 2) through a 600 ns amplify phase at tt, in the static-transfer
+deck under build/. The error fell as a single exponential with a time constant
+of 5.4 ns from 10 ns to 50 ns (86.6 mV off at 10 ns, 0.32 mV at 40 ns, 0.06 mV
+at 49.5 ns), with no slower part above 10 uV. It is not a tail but the loop's
+own crossover, 28.7 MHz with the real feedback factor of 0.21, so the cause is
+the same input capacitance. With the new pair the same deck gives a time
+constant of 3.4 ns (crossover 40 to 52 MHz) and no ringing: the error passes
+zero once, by 5 uV, near 40 ns, and a drift of under 10 uV follows.
 
-.. list-table:: Loop gain (schematic)
+.. list-table:: Residue 40 ns into a 1 us amplify phase, against its final value (schematic)
    :header-rows: 1
 
    * - Corner
-     - pm_stage1_deg
-     - pm_stage2_deg
-     - pm_cm_deg
-     - Stage-1 crossover (MHz)
+     - residue_error_mv
+     - CPU (s)
    * - tt
-     - 80.5
-     - 79.2
-     - 112.0
-     - 77.3
+     - 0.0041
+     - 51
    * - ss_cold
-     - 83.7
-     - 82.8
-     - 110.4
-     - 76.5
+     - 0.0039
+     - 50
    * - ss_hot
-     - 83.5
-     - 82.1
-     - 113.5
-     - 58.8
+     - 0.0392
+     - 59
    * - ff_hot
-     - 75.3
-     - 73.7
-     - 109.1
-     - 78.0
+     - 0.0016
+     - 48
+   * - ss_cold at 1.26 V
+     - 0.0032
+     - 50
+   * - ff_hot at 1.14 V
+     - 0.0074
+     - 45
+   * - tt at 1.14 V, 105 C
+     - 0.0149
+     - 49
 
-These margins are with Cc = 1.0 pF (0.5 pF in OTA2), from the whole CI run of ``signoff run
-signoff/sacora.toml``. With the first
-choice of 1.2 pF the margins were 82 to 88 degrees, but the residue settled with a 6.6 ns time
-constant and missed 0.5 mV at 40 ns. With 0.6 pF it settled fully but kept only 58 degrees at tt
-and 49 degrees at ff_hot.
+Each run is ``signoff sim signoff/sacora.toml settle --corner C``, with
+``--at vdd=1.26``, ``--at vdd=1.14`` or ``--at vdd=1.14 --at temp=105`` for the
+crossed corners (``make ota-settle``, ``make ota-crossed``). The bench
+starts in stage 1's sampling phase, runs two clock cycles and then holds the
+clock low for 1 us. Note that signoff reports every figure here except
+ss_hot's as "not measured", because they lie so far under the limit that they
+look like a missing unit prefix. The settle bench needs
+``as_printed = ["residue_error_mv"]`` in its [[bench]] entry.
 
-The worst common-mode margin is always the first-stage loop. In the amplify
-phase the summing nodes float, so the output common mode returns to the input
-pair through Cf and moves the tail current. With VBN held, that path closes a
-positive loop, so the first-stage loop measured alone starts between -7 and -31
-instead of a large positive value. Both loops closed together are stable, and the margin
-printed for this loop is the angle from -1 at its crossover. The start-up bench
-is the check on this behaviour.
+Loop gain with the real feedback factor
+---------------------------------------
 
-Notes
+The loop-gain bench of the project still breaks the loop where the summing node
+loses the opamp's input capacitance. We checked the margins with a short AC
+deck that is not committed: sacora_stage1 in its amplify phase (static phases,
+D1 = 0) with stage 2 sampling as its load, and OTA1 wrapped in a cell that puts
+a voltage and a current injection at its input gates, at VCMFB and at VBN.
+The loop gain was formed from the two injections (Middlebrook), and each
+common-mode loop was broken with the other one closed.
+
+.. list-table:: Loop gain of stage 1 with the real feedback factor (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Differential crossover (MHz)
+     - Differential margin (deg)
+     - VCMFB loop margin (deg)
+     - VBN loop margin (deg)
+   * - tt
+     - 50.5
+     - 90.7
+     - 115.1
+     - 106.1
+   * - ss_cold
+     - 51.7
+     - 91.0
+     - 111.2
+     - 102.7
+   * - ss_hot
+     - 40.5
+     - 91.5
+     - 115.5
+     - 107.3
+   * - ff_hot
+     - 49.2
+     - 88.3
+     - 117.4
+     - 119.5
+
+The first landing gave 28.7 MHz and 85.9 degrees at tt in the same deck.
+Stage 2 was not checked this way. Its loop is a half-scale copy with a
+half-scale load.
+
+Noise
 -----
 
-* The figures come from the schematic with junction areas computed by the
-  device models. No wiring load is included in the gain bench.
-* The output common mode is the value with the CMFB references from the bias
-  cell and no charge injection, so it shows the replica accuracy alone.
+ngspice has no periodic noise analysis, so the opamp's sampled noise is an
+estimate: ``.noise`` of the same amplify configuration at 105 C, integrated
+from 1 kHz to 10 GHz at the stage output and divided by the stage gain squared.
+
+.. list-table:: Input-referred noise of the stage-1 amplify phase (estimate, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - 120/1.5 um pair (V^2)
+     - 60/0.75 um pair (V^2)
+   * - tt (27 C, for reference)
+     -
+     - 2.6e-8
+   * - ss_hot
+     - 4.1e-8
+     - 3.1e-8
+   * - ff_hot
+     -
+     - 3.7e-8
+
+The noise budget (Sacora front end: architecture, Budgets) gives the opamp about
+1.0e-8 V^2, the same as the stage's 2kT/C. Neither design meets it. The input pair gives 71 % of the noise and M2 23 %, the
+switches the rest. The noise of the amplify phase goes as kT/(beta·Cc), and at a
+fixed crossover Cc goes as beta·gm, so it falls as 1/(beta^2·gm). Reaching
+1.0e-8 V^2 needs about three times the input gm at the same feedback factor,
+that is about four times the first-stage current, which the bias copies and the
+tail's 0.25 V of headroom do not allow with this input pair.
+
+Offset
+------
+
+The offset bench measures the differential input at which stage 1's residue,
+with D1 forced to 0, is zero. It converts -10 mV and then +10 mV, one clock
+cycle each, from an operating point in the sampling phase. We split the first
+landing's offset by running the same mismatch seeds with mismatch switched on
+for one group of devices at a time (instances given ``mm_ok=0`` elsewhere):
+
+.. list-table:: Offset contributions at tt, first landing (schematic, seeds 1 to 8)
+   :header-rows: 1
+
+   * - Group
+     - Largest offset of 8 seeds (mV)
+   * - OTA1, all devices
+     - 5.59
+   * - OTA1, M2P and M2N alone (seeds 2, 3, 6)
+     - 3.83
+   * - OTA1, input pair alone (seeds 2, 3, 6)
+     - 0.90
+   * - MDAC switches and their drivers
+     - 0.07
+   * - MDAC capacitors
+     - 0.004
+   * - Comparators and decision logic
+     - 0.0001
+   * - CMFB1, clock generator, bias cell
+     - under 0.0001
+
+The dominant contributor is M2 (6/1 um), whose threshold mismatch reaches the
+input through its transconductance (0.52 of the input pair's). The opamp's own
+offset is then amplified by 1/beta at the output. With a feedback factor of
+0.21 the stage's input-referred offset was 2.3 times the opamp's, which is why
+the sum reached 7.21 mV. M2 was left at the size of its copy in the bias
+cell, and the shorter input pair brought the factor down to 1.4.
+
+.. list-table:: Offset, 30 mismatch samples at tt (schematic)
+   :header-rows: 1
+
+   * - Sizes
+     - Worst (mV)
+     - CPU (s)
+   * - 120/1.5 um pair, 22 cycles a sample (whole run of the first landing)
+     - 7.21
+     - 1560
+   * - 60/0.75 um pair, 2 cycles a sample
+     - 4.40
+     - 350
+
+The run is ``signoff sim signoff/sacora.toml offset --corner tt --samples 30
+-j 2`` (``make ota-offset``). The 30 offsets have a standard deviation of
+1.7 mV (signed), against 2.8 mV estimated for the first landing. About 5 s of
+each sample's 11.7 s is ngspice reading the models and finding the operating
+point.
+
+Common-mode start-up
+--------------------
+
+The start-up bench ramps the supply, references, input and bias current from
+zero in 1 us with the clock running, and reads each stage's output common mode
+1 ns before the end of every amplify phase. The first landing's "15 to 23 mV
+off" came from reading it on the phase edge, where the edge kicks the outputs.
+Read before the edge, the common mode sat 3 mV above 0.6 V at tt, but came
+within 10 mV only at 1.8 us (2.0 us at ff_hot), because each refresh restored
+only about a sixth of the sense charge. With refresh capacitors equal to the
+sense capacitors the loops recover in about half the time.
+
+.. list-table:: Start-up of the output common mode (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns
+     - Final common mode, stage 1 / stage 2 (V)
+     - CPU (s)
+   * - tt
+     - 1400
+     - 0.604 / 0.603
+     - 162
+   * - ss_cold
+     - 1300
+     - 0.598 / 0.597
+     - 147
+   * - ss_hot
+     - 1351
+     - 0.597 / 0.604
+     - 148
+   * - ff_hot
+     - 1600
+     - 0.608 / 0.607
+     - 167
+   * - ss_cold at 1.26 V
+     - 1400
+     - 0.605 / 0.605
+     - 167
+   * - ff_hot at 1.14 V
+     - 1400
+     - 0.602 / 0.602
+     - 151
+   * - tt at 1.14 V, 105 C
+     - not settled
+     - 0.600 / 0.584
+     - 156
+
+The runs are ``signoff sim signoff/sacora.toml startup --corner C`` and, for
+the crossed corners, ``--at vdd=1.26``, ``--at vdd=1.14`` and ``--at vdd=1.14
+--at temp=105``. The bench runs to 2.2 us at steps of up to 5 ns, which gave
+the same common mode within 0.1 mV as 1 ns steps at ss_hot and saved 20 % of
+the CPU. It integrates with gear, because trapezoidal integration stopped with
+"timestep too small" on node refp at 0.42 us at ss_cold and 1.26 V. Gear costs
+about 25 % more CPU (162 s against 127 s at tt).
+
+At tt, 1.14 V and 105 C stage 2's common mode settles at 0.584 V, 16 mV low,
+while stage 1 sits at 0.600 V. At the end of its amplify phase OTA2's VBN is
+17.5 mV under VBN0 and AP 11 mV under VA0, so its M1/M2 stack draws more than
+its copy in the bias cell, and the output loop's sense capacitors hold 12.8 mV
+less than VCM - VBP0. Halving the CMFB2 switches (0.25/0.5 um) left the level
+unchanged (0.5836 V), so switch charge is not the cause. The cause has not
+been found. It is not the integration: gear at reltol 1e-4 gave 0.583 V. At
+ss_hot, also at 1.14 V and 105 C, stage 2 sat at 0.604 V with gear (0.593 V
+with trapezoidal integration before the bench changed to gear).
+
+The static error at ff_hot (8 mV on stage 1) is the bias cell's copies: the
+gain bench, with no switch at all, gives 0.604 V at tt and 0.609 V at ff_hot.
+
+Benches and their operating points
+----------------------------------
+
+The CMFB control nodes hold charge only, so an operating point leaves them at
+their leakage level and the loops need about 20 cycles to come back. The
+settle and offset benches therefore tie each control node through 10 kH to a
+source at the level that its switched-capacitor loop holds in steady state
+(sensed common mode plus control reference minus sense reference). The
+inductor is a short at the operating point and carries its operating-point
+current, the nodes' leakage (0.1 to 0.3 nA at tt), unchanged through the
+transient. The offset bench gave the same figure from this start in two cycles
+as the first landing's bench after 22 cycles (4.6613 mV against 4.6611 mV for
+one seed, 8 s of CPU against 91 s). The start-up bench shows the loops'
+recovery from a dead supply.
