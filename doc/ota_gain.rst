@@ -193,7 +193,7 @@ centre to the lower end.
      - 0.609
      - -0.31
      - 0.013
-     - 181
+     - 169
 
 OTA1 and OTA2 give the same figures. No corner reaches the 70 dB of the gain budget, and
 the shorter input pair costs 2.8 dB against the first landing (66.4 dB at tt,
@@ -442,14 +442,21 @@ the CPU. It integrates with gear, because trapezoidal integration stopped with
 about 25 % more CPU (162 s against 127 s at tt).
 
 At tt, 1.14 V and 105 C stage 2's common mode settles at 0.584 V, 16 mV low,
-while stage 1 sits at 0.600 V. At the end of its amplify phase OTA2's VBN is
-17.5 mV under VBN0 and AP 11 mV under VA0, so its M1/M2 stack draws more than
-its copy in the bias cell, and the output loop's sense capacitors hold 12.8 mV
-less than VCM - VBP0. Halving the CMFB2 switches (0.25/0.5 um) left the level
-unchanged (0.5836 V), so switch charge is not the cause. The cause has not
-been found. It is not the integration: gear at reltol 1e-4 gave 0.583 V. At
-ss_hot, also at 1.14 V and 105 C, stage 2 sat at 0.604 V with gear (0.593 V
-with trapezoidal integration before the bench changed to gear).
+while stage 1 sits at 0.600 V. At the end of the amplify phase OTA2's VBN is
+17.5 mV under VBN0 and AP 11 mV under VA0, and the output loop's sense
+capacitors hold 12.8 mV less than VCM - VBP0. The gain bench at the same
+corner, with the CMFB held at its steady state and no switch moving, gives
+0.601 V for OTA2 (``signoff sim signoff/sacora.toml ota_gain --corner tt --at
+vdd=1.14 --at temp=105``, 116 s of CPU), so the offset comes from the switched
+operation of stage 2, not from the bias cell. Three attempts left it in place:
+
+- refresh capacitors equal to the sense capacitors (the figure above),
+- CMFB2 switches halved to 0.25/0.5 um (0.5836 V, not kept),
+- gear at reltol 1e-4 instead of 1e-3 (0.583 V), which rules out the
+  integration.
+
+The cause has not been found. At ss_hot, also at 1.14 V and 105 C, stage 2
+sits at 0.604 V.
 
 The static error at ff_hot (8 mV on stage 1) is the bias cell's copies: the
 gain bench, with no switch at all, gives 0.604 V at tt and 0.609 V at ff_hot.
