@@ -1,6 +1,6 @@
 # OPAMP RECORDS
 OTA_CORNERS := tt ss_cold ss_hot ff_hot
-# Crossed corners: slow process at the high supply, fast and typical process at the low supply, hot
+# Slow process at the high supply, fast and typical process at the low supply, both hot
 OTA_CROSSED := ss_cold:vdd=1.26 ff_hot:vdd=1.14 tt:vdd=1.14:temp=105
 
 .PHONY: ota-gain ota-settle ota-startup ota-offset ota-crossed
@@ -11,12 +11,13 @@ ota-gain: netlists
 	  signoff sim signoff/sacora.toml ota_gain --corner $$corner -j 1 | tee build/records/ota_gain_$$corner.txt || exit 1; \
 	done
 
+# Every corner runs even when one misses, and the target fails at the end.
 ota-settle ota-startup: ota-%: netlists
 	@mkdir -p build/records
-	set -o pipefail; for corner in $(OTA_CORNERS); do \
+	set -o pipefail; status=0; for corner in $(OTA_CORNERS); do \
 	  signoff sim signoff/sacora.toml $* --corner $$corner --out build/work/ota-$*-$$corner \
-	    | tee build/records/$*_$$corner.txt || exit 1; \
-	done
+	    | tee build/records/$*_$$corner.txt || status=1; \
+	done; exit $$status
 
 ota-offset: netlists
 	@mkdir -p build/records
@@ -25,11 +26,11 @@ ota-offset: netlists
 
 ota-crossed: netlists
 	@mkdir -p build/records
-	set -o pipefail; for point in $(OTA_CROSSED); do \
+	set -o pipefail; status=0; for point in $(OTA_CROSSED); do \
 	  corner=$${point%%:*}; at=$$(echo $${point#*:} | sed 's/^/--at /; s/:/ --at /g'); \
 	  name=$$(echo $$point | tr ':=' '--'); \
 	  for bench in settle startup; do \
 	    signoff sim signoff/sacora.toml $$bench --corner $$corner $$at --out build/work/ota-$$bench-$$name \
-	      | tee build/records/$${bench}_$$name.txt || exit 1; \
+	      | tee build/records/$${bench}_$$name.txt || status=1; \
 	  done; \
-	done
+	done; exit $$status
