@@ -29,13 +29,25 @@ took about 600 s per microsecond, so convert would have needed three hours a cor
 Opamp DC gain below 70 dB
 -------------------------
 
-The plan asks for at least 70 dB of DC gain with at most 3 dB of droop over ±0.25 V per side. The opamps
-give 61.8 to 66.4 dB over the four corners, with 1.3 to 2.6 dB of droop (``make ota-gain``,
-``doc/ota_gain.rst``). The second stage is limited near 27 dB by the NMOS intrinsic gain at L = 1 um. A
-variant with longer input, cascode and second-stage devices reached 70.5 dB at tt but only 63.3 dB at
-ff_hot, with 60.5 degrees of margin there, so it was not taken. The convert runs give weight errors of
-0.14 to 0.23 % against 0.1 %, with each digital weight below the weight fitted over the ramp. That is the
-sign and size that the review expected from weights measured at full swing on an opamp whose gain droops.
+The plan asks for at least 70 dB of DC gain with at most 3 dB of droop over ±0.25 V per side, so that the
+weights measured at full swing serve at half swing. The opamps give 59.1 to 63.6 dB over the four corners,
+with 1.3 to 2.6 dB of droop (``make ota-gain``, ``doc/ota_gain.rst``). The gain bench also gives the weight
+split, the change in stage-1 gain error between full and half swing, which is what the weight rows see. It is
+at most 0.023 % (ss_hot) against the 0.1 % limit, so less gain serves. The gain is not what made the first
+weight errors (see "Direct weights read on the clock edge"). Three attempts at more second-stage gain were
+recorded and not taken: M3 at L = 2 um (21.8 to 24.1 in the second stage, with the output common mode
+spreading from 0.590 to 0.620 V over the corners), M4 also at L = 1 um (28.3 at tt), and a variant with longer
+input, cascode and second-stage devices (70.5 dB at tt, 63.3 dB at ff_hot with 60.5 degrees of margin).
+Longer devices no longer match their replicas in the bias cell.
+
+Gain error from the opamp's input pair
+--------------------------------------
+
+Both stages' uncalibrated gain error was -0.63 % at tt. The 120/1.5 um input pair had 1.31 pF of gate
+capacitance, more than Cs + Cf, which cut the feedback factor to 0.21, and its 47.5 fF of gate-drain overlap,
+with the first stage swinging by vout/21, took 0.45 % of the charge on Cf. The pair is now 60/0.75 um with
+20 fF cross-coupled neutralization capacitors (about 80 % of the overlap), which gives a feedback factor of
+0.36 and -0.24 % of static gain error at full swing at tt (``doc/ota_gain.rst``).
 
 Comparator threshold error and a wrong decision at ff_hot
 ---------------------------------------------------------
@@ -92,36 +104,38 @@ Slow settling with 1.2 pF of compensation
 -----------------------------------------
 
 With the opamp reset mended, the settle bench showed the residue approaching its final value with a
-single 6.6 ns time constant (24.7 mV off at 20 ns, 1.16 mV at 40 ns, 0.14 mV at 48 ns, tt), although the
-loop had 86 degrees of margin. Cc was more than the margin needed. At 0.6 pF the residue settled to
-0.007 mV but the margin fell to 58 degrees at tt and 49 at ff_hot. At 1.0 pF (0.5 pF in OTA2) the margin
-is 73.7 degrees or more at every corner, and settle meets 0.5 mV at tt, ss_cold and ff_hot (0.30, 0.17,
-0.37 mV). ss_hot, with the lowest crossover (58.8 MHz), still misses at 1.11 mV.
+single time constant (24.7 mV off at 20 ns, 1.16 mV at 40 ns, tt), which was first taken for a slow tail
+and cut by lowering Cc from 1.2 to 1.0 pF. It was the loop's own main pole: with the real feedback factor of
+0.21 the crossover was 28.7 MHz, a 5.4 ns time constant. With the smaller input pair the time constant is
+3.4 ns with no ringing, and settle gives 0.0016 to 0.039 mV over the corners (``make ota-settle``).
 
 Offset above 6 mV in two mismatch samples
 -----------------------------------------
 
-The 30-sample run at tt gave a worst input-referred offset of 7.21 mV, with two samples above 6 mV. The
-offset includes the opamp's input pair, the top-plate switches' charge injection and the capacitor
-mismatch. The input pair is 120/1.5 um, so its own offset is well under 6 mV, and the spread comes mostly
-from the switched parts. This has not been split up yet.
+The 30-sample run at tt gave a worst input-referred offset of 7.21 mV. Reruns with mismatch on one device
+group at a time showed M2P/M2N, the triode devices under the cascode, as the main contributor (up to 3.83 mV
+alone), with the input pair at up to 0.90 mV and the switches under 0.08 mV. The low feedback factor had
+multiplied the opamp's own offset by 2.3 at the stage input. It is now about 1.4, and the worst of 30 samples
+is 4.40 mV.
 
 Output common mode off by 15 to 23 mV after the reset change
 ------------------------------------------------------------
 
-Since the opamp reset shorts AP to AN and the output short is wider, the start-up bench finds the output
-common mode at 0.615 V at tt and 0.623 V at ff_hot at the end of its 3 us, against 10 mV around 0.6 V.
-The likely cause is charge injection of the new reset switches into the common-mode loops, which the
-refresh capacitors then hold. It has not been confirmed.
+The start-up bench found the output common mode 15 to 23 mV off 0.6 V at tt and ff_hot. It read the common
+mode on the edge that ends the amplify phase, and the refresh capacitors were half the sense capacitors, so
+the loops settled slowly. It now reads 1 ns before the edge, and refresh equals sense, so the common mode is
+within 10 mV after 1.3 to 1.6 us at the four corners. At tt, 1.14 V and 105 C stage 2's common mode still
+sits at 0.584 V. Three attempts (refresh equal to sense, CMFB2 switches halved, gear at reltol 1e-4) made no
+difference, and the cause is not found. The gain bench at that corner gives 0.601 V for OTA2, so it comes
+from stage 2's switched operation, not from the bias cell.
 
 Time step failures with trapezoidal integration
 -----------------------------------------------
 
-At ss_cold the convert bench's operating point failed with "timestep too small", and at ss_hot the
-start-up bench stopped at 1.05 us with the same message on node refp. Both come from the change to
-trapezoidal integration at reltol 1e-3 made for speed, which the known trap on this machine warned of
-(gear at 1e-4 was the setting that helped). The threshold bench sets gear for itself for the same
-reason. A per-bench choice of gear where trapezoidal fails is the next step.
+The change to trapezoidal integration at reltol 1e-3, made for speed, caused "timestep too small" in the
+start-up bench at ss_hot (1.05 us, node refp) and at ss_cold with 1.26 V (0.42 us). The start-up bench now
+integrates with gear and runs to the end at every corner. In the threshold bench it was the other way round:
+one of 30 samples stopped with gear, and trapezoidal integration ran all of them.
 
 Direct weights read on the clock edge
 -------------------------------------
