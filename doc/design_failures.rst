@@ -140,7 +140,7 @@ one of 30 samples stopped with gear, and trapezoidal integration ran all of them
 Direct weights read on the clock edge
 -------------------------------------
 
-The first convert runs missed both weight rows (0.14 to 0.23 %), and the note above on opamp gain blamed the
+The first convert runs missed both weight rows (0.14 to 0.23 %), and this record first blamed the opamp
 gain's droop over the swing. That does not hold by calculation: 1.3 dB of droop on a 66 dB opamp moves
 1/(A*beta) by well under 0.01 % between half and full swing. The direct fits read each residue at the middle of
 the falling edge of P2E or BCLK, where the edge already kicks the residue (at tt, 496.296 mV 0.8 ns before the
