@@ -1,0 +1,66 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with a low supply and fast ones with a high supply. The
+specification's ranges also allow the crossings below, which we ran once outside CI with each block's
+shortest bench. Every figure comes from the schematic. The supply and temperature crossings were run with
+``signoff sim signoff/sacora.toml BENCH --corner C --at vdd=V --at temp=T``. signoff cannot move the
+passives on their own, so for the last two columns the run folder's deck of ss_cold and ff_hot was run again
+by hand with the resistor and capacitor libraries swapped (bcs with ss transistors, wcs with ff ones).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Bench (limit)
+     - ss, 1.26 V, -40 C
+     - ff, 1.14 V, 105 C
+     - tt, 1.14 V, 105 C
+     - ss_cold, passives bcs
+     - ff_hot, passives wcs
+     - Status
+   * - threshold, no mismatch (40 mV)
+     - 1.54 mV
+     - 1.48 mV
+     - 1.57 mV
+     - not run
+     - not run
+     - met
+   * - sampling delay spread (0.1 ns)
+     - 0.055 ns
+     - 0.034 ns
+     - 0.042 ns
+     - not run
+     - not run
+     - met
+   * - settle (0.5 mV)
+     - 0.0032 mV
+     - 0.0074 mV
+     - 0.0149 mV
+     - 0.086 mV
+     - 0.080 mV
+     - met
+   * - startup (2000 ns)
+     - 1400 ns
+     - 1400 ns
+     - not settled
+     - 1400 ns
+     - 1500 ns
+     - missed at tt, 1.14 V, 105 C
+   * - loopgain, stage 1 / stage 2 / common mode (60 deg)
+     - not run
+     - not run
+     - not run
+     - 89.0 / 88.3 / 94.4
+     - 89.5 / 88.8 / 113
+     - met where run
+
+At tt, 1.14 V and 105 C stage 2's output common mode settles to 0.584 V, 16 mV below 0.6 V, and stays
+there. The gain bench gives 0.601 V for OTA2 at the same corner, so the error comes from stage 2's switched
+operation and not from the bias cell. Three attempts are recorded in ``doc/design_failures.rst``, and the
+case stands in ``signoff/pending``.
+
+The threshold and sampling figures come from the comparator and the sampling network as they now stand. The
+settle and startup figures in the first three columns were made on the present opamps before the new
+comparator, the heavier stage-3 load and the new input switches joined them. The passive crossings and the
+loop gains were run on the circuit as it now stands.
