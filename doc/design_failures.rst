@@ -20,11 +20,28 @@ took about 600 s per microsecond, so convert would have needed three hours a cor
   was not conclusive, because the two runs started from different operating points. The configuration now
   uses trapezoidal integration at 1e-3.
 - The stage-3 load carried two whole comparators. It now carries their input capacitors only.
-- The comparator (74 to 37 transistors, 47 since the latch was isolated), the clock generator (124 to 68) and the decision logic (64 to 44)
-  were redrawn with fewer cells and no delay chains where none was needed.
-- What remains is about 15 s of CPU per cycle (3147 s for the 211 cycles of convert at tt), set by about
-  630 transistors and by the fine steps that every clock edge needs. A whole CI run takes 55 minutes on
-  8 cores, against the plan's 30.
+- The comparator (74 to 37 transistors, 47 since the latch was isolated), the clock generator (124 to 68)
+  and the decision logic (64 to 44) were redrawn with fewer cells and no delay chains where none was needed.
+- ngspice cuts trtol to 1 when XSPICE parts are present. ``.option xtrtol=7`` restores the default.
+- The threshold and offset benches now settle in a few cycles per decision or polarity, the loop-gain bench
+  measures both stages in each analysis, and the settle and startup decks are shorter.
+
+What remains is about 10 s of CPU per cycle, 2256 s for the 211 cycles of convert at tt. A profile of a
+38-cycle copy of the deck (``rusage all``) gave 236 accepted and 42 rejected points a cycle at 4.8 Newton
+iterations a point, with 88 % of the time in loading 652 MOS devices (about 13 us per evaluation). Between
+the edges ngspice steps at tstep, 1 ns. Each candidate below was run on that copy and compared with the
+unchanged deck on the residues read at the edge starts and on every code the logic sees:
+
+- A largest step of 1.5 ns saved 8 % on a whole run at tt but moved two of the 128 ramp codes by one count
+  and res1 by 11 uV, so it was not kept. 2 ns moved a code during start-up.
+- xtrtol = 14 and chgtol = 1e-13 saved 20 % and more but moved res2 by 47 to 65 uV, and chgtol changed a
+  stage-2 decision. A whole run with xtrtol = 14 stopped at 13 us on "timestep too small" at the bench
+  quantizer's switch.
+- abstol = 1e-10, a later quantizer window and 100 ps logic delays saved nothing. vntol = 1e-4 moved the
+  operating point by 7 mV. Removing the kit buffers on the force inputs made the operating point fail.
+
+The unchanged deck is itself good to about 15 uV (trtol 4 against 7), so further savings need a cheaper
+circuit or a smoother bench quantizer switch rather than looser settings.
 
 Opamp DC gain below 70 dB
 -------------------------
