@@ -35,9 +35,9 @@ xln2 RES1N VCM cap_cmim w=13.4u l=13.4u m=1
 * and the loops would need some 20 cycles to recover. 10 kH from the level that each switched-capacitor
 * loop holds in steady state sets them at the operating point and adds under 1 fA in the transient.
 bfirst QFIRST 0 V = (v(xs1.xmdac.ap) + v(xs1.xmdac.an)) / 2 + v(VBN0) - v(VA0)
-lfirst xs1.xmdac.vbn QFIRST 10k
+lfirst xs1.vbn QFIRST 10k
 bout QOUT 0 V = (v(RES1P) + v(RES1N)) / 2 + v(VBP0) - v(VCM)
-lout xs1.xmdac.vcmfb QOUT 10k
+lout xs1.vcmfb QOUT 10k
 
 .tran 2n 200n
 .save v(RES1P) v(RES1N)

@@ -23,6 +23,8 @@ xfe VDD 0 VINP VINN REFP REFN VCM IBIAS CLK 0 0 0 0 0 0 0
 vdd3 VDD3 0 {vdd}
 xs3 VDD3 0 RESP RESN REFP REFN VCM BCLK sacora_load3
 
+* Trapezoidal integration stopped on "timestep too small" at node refp 150 ns into the run at tt.
+.option method=gear
 .tran 1n 2.52u
 .save v(VDD) i(vdd) v(REFP) i(vrefp) v(REFN) i(vrefn) v(VCM) i(vvcm)
 

@@ -35,18 +35,21 @@ xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3
 * and the loops would need some 20 cycles to recover. 10 kH from the level that each switched-capacitor
 * loop holds in steady state sets them at the operating point and adds under 1 fA in the transient.
 bfirst1 QFIRST1 0 V = (v(xs1.xmdac.ap) + v(xs1.xmdac.an)) / 2 + v(VBN0) - v(VA0)
-lfirst1 xs1.xmdac.vbn QFIRST1 10k
+lfirst1 xs1.vbn QFIRST1 10k
 bout1 QOUT1 0 V = (v(RES1P) + v(RES1N)) / 2 + v(VBP0) - v(VCM)
-lout1 xs1.xmdac.vcmfb QOUT1 10k
+lout1 xs1.vcmfb QOUT1 10k
 bfirst2 QFIRST2 0 V = (v(xs2.xmdac.ap) + v(xs2.xmdac.an)) / 2 + v(VBN0) - v(VA0)
-lfirst2 xs2.xmdac.vbn QFIRST2 10k
+lfirst2 xs2.vbn QFIRST2 10k
 bout2 QOUT2 0 V = (v(RESP) + v(RESN)) / 2 + v(VBP0) - v(VCM)
-lout2 xs2.xmdac.vcmfb QOUT2 10k
+lout2 xs2.vcmfb QOUT2 10k
 
 .tran 1n 1.25u
 .save v(RES1P) v(RES1N) v(P2) v(CLK_D)
 
 .control
+* Plain Newton from zero leaves the ss_cold operating point where gmin stepping cannot rescue it, so
+* stepping starts at once.
+option noopiter
 run
 let residue = v(RES1P) - v(RES1N)
 meas tran tamp when v(P2)=0.6 rise=last from=0.2u to=0.3u
