@@ -203,3 +203,21 @@ and the channel's transit time at low overdrive set the spread. The PMOS wells o
 on VCM, which halves the PMOS resistance swing, and the PMOS uses L = 0.2 um. The spread is 0.090 ns at
 ss_cold and 0.061 ns at ss_hot, and at most 0.055 ns at the crossed corners (``doc/sampling.rst``). The source
 junctions are forward biased by at most 0.25 V at full scale, which leaks about 6 nA per device at 105 C.
+
+Bench holders on nets that no longer existed
+--------------------------------------------
+
+The first clean-clone run after the MDACs gained their loop pins gave 11.4 mV of offset, with 29 of 30
+samples above 6 mV, and a residue gain of 0.29 instead of 2 without mismatch. The settle and offset benches
+hold each CMFB control node through 10 kH at its steady-state level, and they named the nodes inside the MDAC
+(``xs1.xmdac.vcmfb``). With the pins, those nets are the stage's (``xs1.vcmfb``), and ngspice silently made new
+nodes under the old names, so the holders held nothing and the one-conversion offset bench started far from
+its operating point. The holders now name the stage's nets, and the offset run gives 4.40 mV worst of 30. The
+settle bench, now really held, then failed its ss_cold operating point until stepping was made to start at
+once (``option noopiter``).
+
+Power bench stopped on a time step
+----------------------------------
+
+After the opamp, comparator and input-switch changes the power bench stopped at tt 150 ns into its run with
+"timestep too small" at node refp. It now integrates with gear, gives 1.93 mW and costs 284 s of CPU.
