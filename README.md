@@ -6,11 +6,13 @@ stages each take one of three decisions and pass an amplified residue. Stage 2's
 go to the chip's back-end quantizer. At power-up the calibration logic measures each stage's digital weight
 through the back end and then corrects every sample as Y = W1·D1 + W2·D2 + B.
 
-Each stage is a flip-around MDAC (Cs = Cf on cap_cmim, complementary bottom-plate switches at L = 0.3 um)
-around a fully differential two-stage opamp with pseudo-cascode compensation: the first-stage NMOS load is a
-cascode over a triode device with both gates on one bias, VBN, and Cc runs from each output to the node
-between them. Two StrongARM comparators with switched-capacitor thresholds at ±Vref/4 decide each stage.
-Stage 2 is stage 1 scaled by half.
+Each stage is a flip-around MDAC (Cs = Cf on cap_cmim, complementary bottom-plate switches) around a fully
+differential two-stage opamp with pseudo-cascode compensation: the first-stage NMOS load is a cascode over a
+triode device with both gates on one bias, VBN, and Cc runs from each output to the node between them. The
+input pair carries cross-coupled neutralization capacitors. Two StrongARM comparators with
+switched-capacitor thresholds at ±Vref/4 decide each stage. Stage 2 is stage 1 scaled by half. Each MDAC
+brings its feedback and common-mode loops out on pairs of pins that the stage joins, so that the loop-gain
+bench can cut them.
 
 ```
 VINP/VINN ──► STAGE 1 ──res1──► STAGE 2 ──res2──► back-end quantizer (12 b)
@@ -26,35 +28,55 @@ CLK ──► CLKGEN (sg13g2 cells) ──► phases    IBIAS ──► BIAS (ca
 
 ## Results
 
-Every figure below comes from the schematic (no block is extracted yet) and was made by the whole run of
-`signoff run signoff/sacora.toml` that `make test` starts, on this machine (8 cores). Rows that are not met
-stand in `signoff/pending` with their figure.
+Every figure below comes from the schematic (no block is drawn or extracted yet) and was made by the whole
+run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit 28f9116 under
+`.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.099 LSB | | | | met |
-| Calibrated error, every corner | at most 1.0 LSB | 0.099 LSB | no run: operating point failed | 0.131 LSB | 0.102 LSB | pending |
-| Stage-1 weight error | at most 0.1 % | 0.20 % | no run | 0.23 % | 0.14 % | pending |
-| Stage-2 weight error | at most 0.1 % | 0.17 % | no run | 0.19 % | 0.102 % | pending |
-| Stage-1 gain error (reported) | none | -0.63 % | no run | -0.90 % | -0.84 % | |
-| Stage-2 gain error (reported) | none | -0.64 % | no run | -0.91 % | -0.85 % | |
-| Residue 40 ns into the amplify phase | at most 0.5 mV | 0.30 mV | 0.17 mV | 1.11 mV | 0.37 mV | pending |
-| Stage-1 phase margin | at least 60 deg | 80.5 | 83.7 | 83.5 | 75.3 | met |
-| Stage-2 phase margin | at least 60 deg | 79.2 | 82.8 | 82.1 | 73.7 | met |
-| Common-mode phase margin | at least 60 deg | 112.0 | 110.4 | 113.5 | 109.1 | met |
-| Start-up of the output common mode | at most 2000 ns | not settled (0.615 V at 2.9 us) | 1901 ns | run stopped (time step) | not settled (0.623 V at 2.9 us) | pending |
-| Untrimmed offset, 30 samples | at most 6 mV | 7.21 mV worst | | | | pending |
-| Comparator threshold error, 30 samples | at most 40 mV | | 64.1 mV worst | | | pending |
-| Power at 10 MS/s | at most 3.0 mW | 1.94 mW | | | | met |
+| Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.048 LSB | | | | met |
+| Calibrated error, every corner | at most 1.0 LSB | 0.048 LSB | 0.053 LSB | 0.069 LSB | 0.083 LSB | met on the schematic |
+| Stage-1 weight error | at most 0.1 % | 0.023 % | 0.058 % | 0.039 % | 0.027 % | met |
+| Stage-2 weight error | at most 0.1 % | 0.011 % | 0.066 % | 0.021 % | 0.005 % | met |
+| Stage-1 gain error (reported) | none | -0.23 % | -0.24 % | -0.34 % | -0.30 % | |
+| Stage-2 gain error (reported) | none | -0.23 % | -0.24 % | -0.35 % | -0.31 % | |
+| Residue 40 ns into the amplify phase | at most 0.5 mV | 0.0041 mV | 0.0037 mV | 0.033 mV | 0.0016 mV | met on the schematic |
+| Stage-1 phase margin | at least 60 deg | 90.1 | 91.0 | 91.1 | 87.3 | met on the schematic |
+| Stage-2 phase margin | at least 60 deg | 89.4 | 90.3 | 90.2 | 86.6 | met on the schematic |
+| Common-mode phase margin | at least 60 deg | 103.1 | 95.7 | 102.0 | 113.3 | met on the schematic |
+| Start-up of the output common mode | at most 2000 ns | 1400 ns | 1300 ns | 1351 ns | 1600 ns | met |
+| Untrimmed offset, 30 samples | at most 6 mV | 4.40 mV worst | | | | met |
+| Comparator threshold error, 30 samples | at most 40 mV | | 13.5 mV worst | | | met |
+| Power at 10 MS/s | at most 3.0 mW | 1.93 mW | | | | met |
 | Model match, SNDR, logic bench, reset test, flow | | | | | | not built yet |
 
-The convert bench took 3147 s of CPU at tt (one ngspice thread with Icarus in the same process, 211
-clock cycles: 32 of start-up, 42 of calibration, the 128-point ramp and its pipeline delay). A whole run of
-`.ci/run` on a fresh clone took 55 minutes on 8 cores.
+The specification judges the calibrated error, the residue and the phase margins with stage 1 extracted.
+Its layout is not drawn yet, so those rows are met on the schematic only. The loop gains are measured by
+double injection at pins that each MDAC brings out for the purpose, with stage 2 or the stage-3 network as
+load. Crossings of the corners outside the locked four are in `doc/corners.rst`.
+
+### CPU time
+
+| Run | CPU time |
+| --- | --- |
+| convert, one corner (211 cycles, one ngspice thread with Icarus in the same process) | 1977 to 2019 s |
+| offset, 30 samples at tt | 299 s |
+| threshold, 30 samples at ss_cold | 252 s |
+| startup, one corner | 147 to 167 s |
+| power at tt | 284 s |
+| settle, one corner | 47 to 50 s |
+| loopgain, one corner | 16 to 135 s |
+| Whole `.ci/run` | CI_CPU CPU-minutes (user plus system), CI_WALL minutes on 8 cores |
+
+The per-bench figures were taken with `/usr/bin/time` on `signoff sim` runs of the same commit, and the
+convert figures are the bench's own `cpu_s`. The whole run is over the 150 CPU-minutes that a 2-core machine
+can carry within CI's time, and that stands in `signoff/pending`.
 
 The design notes in `doc/` give the details: `design_review.rst` (the review's failing cases and the runs
-that cover them), `design_failures.rst`, `ota_gain.rst` (opamp sizes, gain against output level, loop
-gain), `comparator.rst`, `clocks.rst` and `sampling.rst` (tracking delay of the stage-1 input switches).
+that cover them), `design_failures.rst`, `ota_gain.rst` (opamp sizes, gain against output level, the gain
+error's split), `comparator.rst`, `clocks.rst`, `sampling.rst` (tracking delay of the stage-1 input
+switches) and `corners.rst` (crossed corners).
 
 ## Set-up and use
 
