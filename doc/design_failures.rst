@@ -26,7 +26,8 @@ took about 600 s per microsecond, so convert would have needed three hours a cor
 - The threshold and offset benches now settle in a few cycles per decision or polarity, the loop-gain bench
   measures both stages in each analysis, and the settle and startup decks are shorter.
 
-What remains is about 10 s of CPU per cycle, 2256 s for the 211 cycles of convert at tt. A profile of a
+What remains is about 8 s of CPU per cycle, 1618 s for the 211 cycles of convert at tt in the clean-clone
+run of commit 28f9116, and 2256 s in a run that shared the machine with others. A profile of a
 38-cycle copy of the deck (``rusage all``) gave 236 accepted and 42 rejected points a cycle at 4.8 Newton
 iterations a point, with 88 % of the time in loading 652 MOS devices (about 13 us per evaluation). Between
 the edges ngspice steps at tstep, 1 ns. Each candidate below was run on that copy and compared with the

@@ -60,18 +60,19 @@ load. Crossings of the corners outside the locked four are in `doc/corners.rst`.
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner (211 cycles, one ngspice thread with Icarus in the same process) | 1977 to 2019 s |
+| convert, one corner (211 cycles, one ngspice thread with Icarus in the same process) | 1604 to 1657 s |
 | offset, 30 samples at tt | 299 s |
 | threshold, 30 samples at ss_cold | 252 s |
 | startup, one corner | 147 to 167 s |
 | power at tt | 284 s |
 | settle, one corner | 47 to 50 s |
 | loopgain, one corner | 16 to 135 s |
-| Whole `.ci/run` | CI_CPU CPU-minutes (user plus system), CI_WALL minutes on 8 cores |
+| Whole `.ci/run` | 137 CPU-minutes (user plus system), 29 minutes on 8 cores |
 
-The per-bench figures were taken with `/usr/bin/time` on `signoff sim` runs of the same commit, and the
-convert figures are the bench's own `cpu_s`. The whole run is over the 150 CPU-minutes that a 2-core machine
-can carry within CI's time, and that stands in `signoff/pending`.
+The convert figures are the bench's own `cpu_s` in that run. The other per-bench figures were taken with
+`/usr/bin/time` on `signoff sim` runs of the same circuits while other simulations shared the machine, which
+inflates CPU time by up to a fifth (convert took 1977 to 2019 s in such a run). The whole run stays under the
+150 CPU-minutes that a 2-core machine can carry within CI's 120 minutes.
 
 The design notes in `doc/` give the details: `design_review.rst` (the review's failing cases and the runs
 that cover them), `design_failures.rst`, `ota_gain.rst` (opamp sizes, gain against output level, the gain
