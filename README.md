@@ -114,5 +114,5 @@ failing item is listed in `signoff/pending`, which CI prints. The locked limits 
 | `rtl/` | Calibration logic |
 | `benches/` | ngspice decks, the stage-3 load and the cosimulation wrapper |
 | `sacora/` | Measurement code and the convert bench |
-| `tests/` | Tests of the measurements and of the logic |
+| `tests/` | Tests of the measurements and of the logic, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design notes, records and the design review |
