@@ -70,9 +70,9 @@ xln1 RES1N VCM cap_cmim w=13.4u l=13.4u m=1
 xln2 RES1N VCM cap_cmim w=13.4u l=13.4u m=1
 * Common-mode state at the operating point, as in the settle bench
 bsfirst SFIRST 0 V = (v(xs1.xmdac.ap) + v(xs1.xmdac.an)) / 2 + v(VBN0) - v(VA0)
-lsfirst xs1.xmdac.vbn SFIRST 10k
+lsfirst xs1.vbn SFIRST 10k
 bsout SOUT 0 V = (v(RES1P) + v(RES1N)) / 2 + v(VBP0) - v(VCM)
-lsout xs1.xmdac.vcmfb SOUT 10k
+lsout xs1.vcmfb SOUT 10k
 
 .control
 * Differential input swept across the whole output range

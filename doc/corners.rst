@@ -55,12 +55,12 @@ by hand with the resistor and capacitor libraries swapped (bcs with ss transisto
      - 89.5 / 88.8 / 113
      - met where run
 
-At tt, 1.14 V and 105 C stage 2's output common mode settles to 0.584 V, 16 mV below 0.6 V, and stays
-there. The gain bench gives 0.601 V for OTA2 at the same corner, so the error comes from stage 2's switched
+At tt, 1.14 V and 105 C stage 2's output common mode is still at 0.585 V, 15 mV below 0.6 V, at the end of
+the 2.2 us run on the circuit as it now stands (0.584 V before the merge). The gain bench gives 0.601 V for OTA2 at the same corner, so the error comes from stage 2's switched
 operation and not from the bias cell. Three attempts are recorded in ``doc/design_failures.rst``, and the
 case stands in ``signoff/pending``.
 
 The threshold and sampling figures come from the comparator and the sampling network as they now stand. The
-settle and startup figures in the first three columns were made on the present opamps before the new
+settle and startup figures in the first three columns, except the startup miss at tt, were made on the present opamps before the new
 comparator, the heavier stage-3 load and the new input switches joined them. The passive crossings and the
 loop gains were run on the circuit as it now stands.
