@@ -8,16 +8,16 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl test convert clean
+.PHONY: all setup netlists rtl layout test convert clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # SET-UP
 # Python packages for the measurements and tests; the EDA tools and the PDK come with the machine image.
 setup:
 	@mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
-	@for tool in ngspice iverilog xschem signoff; do \
+	@for tool in ngspice iverilog xschem magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
 	done
 
@@ -31,6 +31,24 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# LAYOUT
+# Magic runs in a folder of its own, because it reloads any .mag that it finds in the current one.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+
+layout: $(LAYOUT_DIR)/sacora_mdac1.gds $(LAYOUT_DIR)/sacora_mdac1.spice
+
+$(LAYOUT_DIR)/sacora_mdac1.gds: $(wildcard layout/*.tcl) | setup
+	@rm -rf $(LAYOUT_DIR)/magic && mkdir -p $(LAYOUT_DIR)/magic
+	cd $(LAYOUT_DIR)/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/write_gds.tcl < /dev/null
+	mv $(LAYOUT_DIR)/magic/sacora_mdac1.gds $@
+
+# The schematic that LVS compares holds the MDAC with OTA1 and CMFB1 as plain subcircuits.
+$(LAYOUT_DIR)/sacora_mdac1.spice: spice/sacora_mdac1.sp build/xschem/sacora_ota1.spice build/xschem/sacora_cmfb1.spice
+	@mkdir -p $(@D)
+	{ cat spice/sacora_mdac1.sp; for cell in sacora_ota1 sacora_cmfb1; do \
+	    sed -n 's/^\*\*\.subckt /.subckt /p; s/^\*\*\.ends/.ends/p; /^[xX]/p' build/xschem/$$cell.spice; done; } > $@
+
 # LOGIC
 rtl: build/icarus/sacora_cosim.vvp
 
@@ -41,6 +59,7 @@ build/icarus/sacora_cosim.vvp: rtl/sacora_cal.sv benches/sacora_cosim.sv
 # TESTS
 test: setup all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sacora_mdac1.toml
 	signoff run signoff/sacora.toml
 	@echo "--- signoff/pending"; cat signoff/pending
 

@@ -19,7 +19,7 @@ cibias2 IBIAS2 0 1p
 x1 VDD 0 VCM VCM REFP REFN VCM VCMI1 OUT1P OUT1N SUM1P SUM1N
 + 0 VDD 0 VDD 0 0 VDD VDD 0 0 VDD 0 VBP1 VBN01 VA01 VBP01
 + FB1P FB1N CMC1 CMA1 BNC1 BNA1 sacora_mdac1
-xw1 0 VCM VCM OUT1P OUT1N SUM1P SUM1N sacora_wires1
+xw1 0 VCM VCM OUT1P OUT1N sacora_wires1
 x1load VDD 0 OUT1P OUT1N REFP REFN VCM VCMI1 LOAD1P LOAD1N
 + 0 VDD VDD 0 VDD 0 0 0 0 LOAD1D1 LOAD1D0 VBP1 VBN01 VA01 VBP01 sacora_stage2
 

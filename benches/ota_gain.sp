@@ -1,6 +1,9 @@
 * Opamp DC gain against differential output level, and stage 1's static transfer
 
 .include ../spice/sacora_stage1.sp
+* OTA1 and CMFB1 are drawn inside the MDAC and no longer listed as cells, so their subcircuits come from
+* the netlist that LVS compares (make layout). The device probes below need --schematic.
+.include ../build/layout/sacora_mdac1.spice
 
 * SUPPLY AND REFERENCES
 vvdd VDD 0 {vdd}

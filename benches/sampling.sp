@@ -1,6 +1,5 @@
 * Stage-1 sampling network: tracking delay against input level
 
-.include ../spice/sacora_mdac1.sp
 .include sources.sp
 .param vdd=1.2
 

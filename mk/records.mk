@@ -3,7 +3,7 @@
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 
 .PHONY: sampling
-sampling: netlists
+sampling: netlists layout
 	@mkdir -p build/records
 	for corner in $(RECORD_CORNERS); do \
 	  signoff sim signoff/sacora.toml sampling --corner $$corner -j 1 | tee build/records/sampling_$$corner.txt; \
