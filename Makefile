@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl layout test convert clean
+.PHONY: all setup netlists rtl layout layout-plot test convert clean
 
 all: netlists rtl layout
 
@@ -36,18 +36,29 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 
-layout: $(LAYOUT_DIR)/sacora_mdac1.gds $(LAYOUT_DIR)/sacora_mdac1.spice
+layout: $(LAYOUT_DIR)/sacora_mdac1.gds $(LAYOUT_DIR)/sacora_mdac1.spice $(LAYOUT_DIR)/sacora_mdac1.extracted.spice
 
 $(LAYOUT_DIR)/sacora_mdac1.gds: $(wildcard layout/*.tcl) | setup
 	@rm -rf $(LAYOUT_DIR)/magic && mkdir -p $(LAYOUT_DIR)/magic
 	cd $(LAYOUT_DIR)/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/write_gds.tcl < /dev/null
 	mv $(LAYOUT_DIR)/magic/sacora_mdac1.gds $@
 
+# The picture in doc/ is generated from the GDS and committed with this rule.
+layout-plot: $(LAYOUT_DIR)/sacora_mdac1.gds
+	$(PYTHON) layout/plot.py $< sacora_mdac1 doc/sacora_mdac1.png
+
 # The schematic that LVS compares holds the MDAC with OTA1 and CMFB1 as plain subcircuits.
 $(LAYOUT_DIR)/sacora_mdac1.spice: spice/sacora_mdac1.sp build/xschem/sacora_ota1.spice build/xschem/sacora_cmfb1.spice
 	@mkdir -p $(@D)
 	{ cat spice/sacora_mdac1.sp; for cell in sacora_ota1 sacora_cmfb1; do \
 	    sed -n 's/^\*\*\.subckt /.subckt /p; s/^\*\*\.ends/.ends/p; /^[xX]/p' build/xschem/$$cell.spice; done; } > $@
+
+# Magic extracts each finger as a transistor of its own. The benches simulate the extraction with the
+# fingers joined again, as the kit's own LVS extraction gives them, which takes a third off convert's CPU
+# time (doc/layout.rst).
+$(LAYOUT_DIR)/sacora_mdac1.extracted.spice: $(LAYOUT_DIR)/sacora_mdac1.gds $(LAYOUT_DIR)/sacora_mdac1.spice sacora/merge.py
+	signoff extract signoff/sacora_mdac1.toml sacora_mdac1
+	$(PYTHON) -m sacora.merge build/extracted/sacora_mdac1.spice $@
 
 # LOGIC
 rtl: build/icarus/sacora_cosim.vvp

@@ -55,8 +55,8 @@ by hand with the resistor and capacitor libraries swapped (bcs with ss transisto
      - 89.5 / 88.8 / 113
      - met where run
 
-At tt, 1.14 V and 105 C stage 2's output common mode is still at 0.585 V, 15 mV below 0.6 V, at the end of
-the 2.2 us run on the circuit as it now stands (0.584 V before the merge). The gain bench gives 0.601 V for OTA2 at the same corner, so the error comes from stage 2's switched
+At tt, 1.14 V and 105 C stage 2's output common mode was still at 0.585 V, 15 mV below 0.6 V, at the end of
+the 2.2 us run on the schematic (0.584 V before the merge). The gain bench gives 0.601 V for OTA2 at the same corner, so the error comes from stage 2's switched
 operation and not from the bias cell. Three attempts are recorded in ``doc/design_failures.rst``, and the
 case stands in ``signoff/pending``.
 
@@ -64,3 +64,41 @@ The threshold and sampling figures come from the comparator and the sampling net
 settle and startup figures in the first three columns, except the startup miss at tt, were made on the present opamps before the new
 comparator, the heavier stage-3 load and the new input switches joined them. The passive crossings and the
 loop gains were run on the circuit as it now stands.
+
+Stage 1 extracted
+-----------------
+
+Once the stage-1 MDAC was drawn, the benches that hold it were run again at the three supply and temperature
+crossings, on its extraction with the fingers joined (``make ota-crossed`` for settle and startup, and
+``signoff sim`` for loopgain and sampling, at commit b681a93 with the Makefile's extraction step). The
+passive crossings were not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench (limit)
+     - ss, 1.26 V, -40 C
+     - ff, 1.14 V, 105 C
+     - tt, 1.14 V, 105 C
+   * - settle (0.5 mV)
+     - 0.0003 mV
+     - 0.0041 mV
+     - 0.0143 mV
+   * - startup (2000 ns)
+     - 1400 ns
+     - not settled
+     - 1350 ns
+   * - loopgain, stage 1 / stage 2 / common mode (60 deg)
+     - 88.9 / 90.6 / 97.8
+     - 84.2 / 86.6 / 108.7
+     - 86.6 / 88.8 / 101.9
+   * - sampling delay spread (0.1 ns)
+     - 0.050 ns
+     - 0.034 ns
+     - 0.042 ns
+
+At ff, 1.14 V and 105 C stage 2's output common mode stays at 0.5895 V, 10.5 mV below 0.6 V, while stage 1
+is at 0.602 V. The case at tt, 1.14 V and 105 C now settles. Both are the same shortfall of stage 2 at the low
+supply and 105 C, within a few millivolts of the window, and the failing case stands in ``signoff/pending``.
+At ss_cold the sampling spread on the extraction is 0.092 ns (0.090 ns on the schematic).

@@ -145,7 +145,10 @@ the loops settled slowly. It now reads 1 ns before the edge, and refresh equals 
 within 10 mV after 1.3 to 1.6 us at the four corners. At tt, 1.14 V and 105 C stage 2's common mode still
 sits at 0.584 V. Three attempts (refresh equal to sense, CMFB2 switches halved, gear at reltol 1e-4) made no
 difference, and the cause is not found. The gain bench at that corner gives 0.601 V for OTA2, so it comes
-from stage 2's switched operation, not from the bias cell.
+from stage 2's switched operation, not from the bias cell. With stage 1 extracted the same corner settles
+(1350 ns), and ff at 1.14 V and 105 C misses instead, with stage 2 at 0.5895 V (``make ota-crossed`` at
+commit b681a93 with the joined fingers). The shortfall sits within a few millivolts of the 10 mV window at
+the low supply and 105 C, so small changes upstream move it across.
 
 Time step failures with trapezoidal integration
 -----------------------------------------------
@@ -222,3 +225,28 @@ Power bench stopped on a time step
 
 After the opamp, comparator and input-switch changes the power bench stopped at tt 150 ns into its run with
 "timestep too small" at node refp. It now integrates with gear, gives 1.93 mW and costs 284 s of CPU.
+
+Layout: device cells that overwrote each other
+----------------------------------------------
+
+The PDK's Magic generator names each device cell by a short hash of its parameters, and in the switch cell
+two different sizes (w 1 nf 1 and w 5 nf 2) got the same name, so the second silently redrew the first. LVS
+found the wrong sizes. The switch cell renames every device cell right after generating it. In the same
+cell a via computed off the 5 nm grid came out 0.195 um tall, Magic wrote no cut for it, and one net was
+open. Every via centre is now snapped to the grid first.
+
+Layout: parts drawn into the wrong cell
+---------------------------------------
+
+The first assembly of the four parts left three of them empty ("The box isn't in a window on the edit cell").
+The top script had selected a part to read its bounding box, and the selection kept the next part from
+becoming the edit cell. The top script clears the selection after reading the box.
+
+Layout: summing-node wiring seven times the estimate
+----------------------------------------------------
+
+The schematic carried 15 fF of estimated wiring on each summing node. The extraction gives 109 fF on SUMP
+and 104 fF on SUMN, mostly from the long channel tracks (25 fF between the two nodes, which counts twice for
+a differential signal) and from the rows next to the VSS dummies. With it, the stage-1 phase margin at tt
+went from 90.1 to 86.6 degrees at a 46 MHz crossover, and the residue 40 ns into the amplify phase from
+0.0041 to 0.0031 mV, both in ``signoff sim`` runs at tt of commit b681a93.

@@ -108,15 +108,15 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - medium
      - The estimated wiring sits in its own subcircuits (sacora_wires1, sacora_wires2), so the summing-node
        loads inside the drawn cell can be dropped alone.
-     - ``settle`` and ``loopgain``, which instantiate the same wiring. The extracted runs are pending with
-       the layout.
+     - ``settle``, ``loopgain`` and ``convert`` at every corner, which simulate the drawn MDAC's extraction
+       with its summing nodes (109 fF and 104 fF) and keep the estimates on the routes between cells.
    * - 14
      - A patch to OTA1's schematic no longer reaches any bench once stage 1 is simulated extracted, and a
        unit capacitor moved off the common centroid is seen by no check.
      - medium
      - The circuit fault is planted in OTA2, which stays schematic, and is caught by pm_stage2. The layout
-       fault is to be one that DRC or LVS catches.
-     - The faults check of ``signoff/sacora.toml``. The layout fault is pending with the layout.
+       fault leaves out the Via4 under one Cf unit, and LVS catches the floating bottom plate.
+     - The faults checks of ``signoff/sacora.toml`` and ``signoff/sacora_mdac1.toml``.
    * - 15
      - The direct fits read each residue at the middle of the P2E or BCLK falling edge, where the edge
        already kicks it (496.296 mV before the edge, 496.730 mV on it at tt), so the direct weights came out

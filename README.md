@@ -12,7 +12,8 @@ triode device with both gates on one bias, VBN, and Cc runs from each output to 
 input pair carries cross-coupled neutralization capacitors. Two StrongARM comparators with
 switched-capacitor thresholds at ±Vref/4 decide each stage. Stage 2 is stage 1 scaled by half. Each MDAC
 brings its feedback and common-mode loops out on pairs of pins that the stage joins, so that the loop-gain
-bench can cut them.
+bench can cut them. The stage-1 MDAC is drawn in Magic, and every bench simulates its extraction. The other
+blocks are schematics with estimated wire loads.
 
 ```
 VINP/VINN ──► STAGE 1 ──res1──► STAGE 2 ──res2──► back-end quantizer (12 b)
@@ -81,13 +82,13 @@ switches) and `corners.rst` (crossed corners).
 
 ## Set-up and use
 
-The EDA tools (ngspice 45, Icarus Verilog, xschem, signoff) and the IHP SG13G2 PDK under `PDK_ROOT` come
+The EDA tools (ngspice 45, Icarus Verilog, xschem, Magic, signoff) and the IHP SG13G2 PDK under `PDK_ROOT` come
 with the machine image. Two commands do the rest on a fresh machine:
 
 | Command | What it does |
 | --- | --- |
 | `make convert` | The main job: installs the Python packages, builds the netlists and the logic, and runs the whole front end on transistors at tt, powering up, calibrating and converting the ramp |
-| `make test` | The tests: measurement and logic tests (pytest), then `signoff run signoff/sacora.toml`, then prints `signoff/pending` |
+| `make test` | The tests: measurement and logic tests (pytest), then `signoff run` on `signoff/sacora_mdac1.toml` and `signoff/sacora.toml`, then prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
@@ -97,6 +98,15 @@ and gain errors, the digital and direct weights, cpu_s) and one line per row jud
 non-zero while any row at tt is missed or has no figure. Today that is always the case, because the
 model_match row has no figure until the real-number model exists (it stands in `signoff/pending`), so make
 ends with "Error 1" after printing the figures.
+
+## Layout
+
+`make layout` draws the stage-1 MDAC with `layout/sacora_mdac1.tcl` in Magic and writes
+`build/layout/sacora_mdac1.gds`, the netlist that LVS compares it with, and the extraction that the benches
+simulate (Magic's, with each transistor's fingers joined into one device by `sacora/merge.py`).
+`signoff run signoff/sacora_mdac1.toml` judges the drawn cell alone: the kit's DRC deck, LVS,
+capacitance-only extraction and the balance of the two summing nodes. `doc/layout.rst` describes the
+floorplan and the extracted figures, and `doc/sacora_mdac1.png` (written by `make layout-plot`) shows the cell.
 
 ## Sign-off
 
@@ -111,6 +121,7 @@ failing item is listed in `signoff/pending`, which CI prints. The locked limits 
 | --- | --- |
 | `xschem/` | Leaf cells: opamps, CMFB, bias, comparator, clock generator, decision logic |
 | `spice/` | MDACs, stages and the front end |
+| `layout/` | Magic Tcl scripts of the stage-1 MDAC and its parts, and the PNG writer |
 | `rtl/` | Calibration logic |
 | `benches/` | ngspice decks, the stage-3 load and the cosimulation wrapper |
 | `sacora/` | Measurement code and the convert bench |
