@@ -250,3 +250,17 @@ and 104 fF on SUMN, mostly from the long channel tracks (25 fF between the two n
 a differential signal) and from the rows next to the VSS dummies. With it, the stage-1 phase margin at tt
 went from 90.1 to 86.6 degrees at a 46 MHz crossover, and the residue 40 ns into the amplify phase from
 0.0041 to 0.0031 mV, both in ``signoff sim`` runs at tt of commit b681a93.
+
+Offset above 6 mV on the extracted MDAC
+---------------------------------------
+
+The first clean-clone run with stage 1 extracted gave 6.13 mV in one of 30 samples (commit e1ea118). The
+signed offsets had a mean of -0.16 mV and a sigma of 2.40 mV, so the extraction added no systematic offset.
+The extraction draws its mismatch in another order than the schematic, and with a sigma of 2.4 mV one sample
+in three runs of 30 lands beyond 6 mV. M2P/M2N, the triode devices under the cascode, were again the cause
+(a 30-sample run on the schematic with only their area changed gave a sigma of 1.03 mV). M2 is now 12/2 um
+(four times the area of 6/1 at the same W/L) in OTA1, 6/2 um in OTA2, and the bias cell's stack replica uses
+one such 3/2 um finger, so VBN0 still matches. With the replica left at 1.5/1 um the output common mode sat
+at 0.632 V. On the extraction the worst of 30 samples is now 2.34 mV (sigma 1.16 mV), with the stage-1 phase
+margin at 86.8 degrees and start-up at 1400 ns at tt (``signoff sim`` runs at tt). The layout gives XM2 room
+by splitting the substrate tap row under it and joining the pieces in Metal2.

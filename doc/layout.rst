@@ -26,7 +26,7 @@ Part               Size (um)         Contents
 A channel above the parts joins them. Each net has one Metal3 track, and Metal2 rises from every pin to its
 track. The track of every port runs on to the cell's left edge, where the port is labelled. The summing
 nodes take the lowest signal tracks, between VSS and VDD, and the clocks the highest. The whole cell is
-285.5 x 128.1 um.
+341.4 x 128.1 um (43517 um² by signoff's area figure).
 
 Matching
 --------

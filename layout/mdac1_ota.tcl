@@ -180,8 +180,18 @@ proc draw_mdac1_ota {cell} {
     }
 
     # SUBSTRATE TAPS
-    ota_tap psd 1.0 30.4 [expr {$width - 1.0}] 31.0
-    ota_rect P m1 0.3 30.45 [expr {$width - 0.3}] 30.95
+    # The lower row leaves room for XM2, which reaches down into it.
+    foreach {x1 x2} {1.0 18.0 29.6 32.4 44.0 61.0} {
+        ota_tap psd $x1 30.4 $x2 31.0
+    }
+    foreach {x1 x2} {0.3 18.0 29.3 32.7 44.0 61.7} {
+        ota_rect P m1 $x1 30.45 $x2 30.95
+    }
+    foreach side {P N} {
+        ota_rect $side m2 17.55 30.5 29.7 30.9
+        ota_cut $side via1 17.8 30.7
+        ota_cut $side via1 29.45 30.7
+    }
     ota_tap psd 1.0 43.0 [expr {$width - 1.0}] 43.6
     ota_rect P m1 0.3 43.05 [expr {$width - 0.3}] 43.55
 
@@ -205,7 +215,7 @@ proc draw_mdac1_ota {cell} {
         ota_strap $side $m3b 1 36.8 37.4 0.3
 
         # First-stage loads: XM2 under XM1, gates joined between them
-        set m2 [ota_mos $side XM2$side sg13_lv_nmos 23.02 31.6 1.5 1 4 top]
+        set m2 [ota_mos $side XM2$side sg13_lv_nmos 19.02 30.1 3 2 4 top]
         set m1 [ota_mos $side XM1$side sg13_lv_nmos 17.5 33.95 8 1 8 bottom]
         ota_rect $side m1 [dict get $m1 gate_left] 33.42 $axis 34.18
         ota_strap $side $m2 0 31.85 32.35

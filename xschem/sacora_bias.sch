@@ -75,12 +75,13 @@ C {lab_pin.sym} 1620 -230 0 1 {name=p47 lab=VBN0}
 C {lab_pin.sym} 1580 -200 0 0 {name=p48 lab=VBN0}
 C {lab_pin.sym} 1620 -170 0 1 {name=p49 lab=XR}
 C {lab_pin.sym} 1620 -200 0 1 {name=p50 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNR2 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNR2 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=p51 lab=XR}
 C {lab_pin.sym} 1580 0 0 0 {name=p52 lab=VBN0}
 C {lab_pin.sym} 1620 30 0 1 {name=p53 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=p54 lab=VSS}
-T {M1/M2 stack replica at 20 uA} 1640 50 0 0 0.2 0.2 {}
+T {M1/M2 stack replica at 20 uA,
+one finger of the opamps' M2} 1640 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2120 -460 0 0 {name=RTOP w=0.5e-6 l=23.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -490 0 1 {name=p55 lab=VDD}
 C {lab_pin.sym} 2120 -430 0 1 {name=p56 lab=TR}

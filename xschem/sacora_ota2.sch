@@ -31,7 +31,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=p13 lab=AP}
 C {lab_pin.sym} -220 0 0 0 {name=p14 lab=VBN}
 C {lab_pin.sym} -180 30 0 1 {name=p15 lab=XP}
 C {lab_pin.sym} -180 0 0 1 {name=p16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2P l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M2P l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 170 0 1 {name=p17 lab=XP}
 C {lab_pin.sym} -220 200 0 0 {name=p18 lab=VBN}
 C {lab_pin.sym} -180 230 0 1 {name=p19 lab=VSS}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=p21 lab=AN}
 C {lab_pin.sym} 180 0 0 0 {name=p22 lab=VBN}
 C {lab_pin.sym} 220 30 0 1 {name=p23 lab=XN}
 C {lab_pin.sym} 220 0 0 1 {name=p24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2N l=1u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2N l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p25 lab=XN}
 C {lab_pin.sym} 180 200 0 0 {name=p26 lab=VBN}
 C {lab_pin.sym} 220 230 0 1 {name=p27 lab=VSS}
@@ -49,7 +49,8 @@ C {lab_pin.sym} 220 200 0 1 {name=p28 lab=VSS}
 T {M1 wide, in weak inversion, saturated at 0.24 V} 260 -10 0 0 0.2 0.2 {}
 T {M2 narrow so XP/XN sit near 0.21 V
 and the stack keeps its output resistance
-1.5 um fingers as in the bias replica} 260 190 0 0 0.2 0.2 {}
+3 um fingers at L = 2 um as in the bias replica,
+the area that keeps its mismatch under the offset budget} 260 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4P l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=p29 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=p30 lab=VCMFB}
