@@ -264,3 +264,15 @@ one such 3/2 um finger, so VBN0 still matches. With the replica left at 1.5/1 um
 at 0.632 V. On the extraction the worst of 30 samples is now 2.34 mV (sigma 1.16 mV), with the stage-1 phase
 margin at 86.8 degrees and start-up at 1400 ns at tt (``signoff sim`` runs at tt). The layout gives XM2 room
 by splitting the substrate tap row under it and joining the pieces in Metal2.
+
+Output common mode at ff_hot on the edge of its window
+------------------------------------------------------
+
+The clean-clone run after the M2 change (commit 318def9) found stage 1's output common mode at 0.6101 V at
+ff_hot, 0.1 mV outside the 10 mV window of the startup row. It had been at 0.6096 V before the change, and
+across the corners stage 1 sat between -1.5 mV (ss_hot) and +10.1 mV (ff_hot) from 0.6 V, so the window was
+used up on one side. The bias cell's M4 replica (MPR) sets VBP0, to which the output CMFB refers M4's gate.
+One micrometre more width moved stage 1 by -13 mV and stage 2 by -11 mV at ff_hot. MPR is now 8.8 um, 10 %
+wider than the exact ratio to M4, and the startup runs at the four corners (``signoff sim`` at tt, ss_cold,
+ss_hot and ff_hot) give stage 1 between -5.5 and +5.8 mV and stage 2 between -4.3 and +2.3 mV, settled within
+1300 to 1500 ns.

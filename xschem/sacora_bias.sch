@@ -47,13 +47,13 @@ C {lab_pin.sym} 580 -200 0 0 {name=p28 lab=VBP}
 C {lab_pin.sym} 620 -170 0 1 {name=p29 lab=VBP}
 C {lab_pin.sym} 620 -200 0 1 {name=p30 lab=VDD}
 T {tail replica, 1 uA/um} 640 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPR l=0.5u w=8.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPR l=0.5u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=p31 lab=VDD}
 C {lab_pin.sym} 880 -200 0 0 {name=p32 lab=VBP0}
 C {lab_pin.sym} 920 -170 0 1 {name=p33 lab=VBP0}
 C {lab_pin.sym} 920 -200 0 1 {name=p34 lab=VDD}
-T {M4 replica, 6 % wide to offset
-the higher VDS on MN3R} 940 -260 0 0 0.2 0.2 {}
+T {M4 replica, 10 % wide, which centres
+both output common modes over the corners} 940 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MPA l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=p35 lab=VDD}
 C {lab_pin.sym} 1180 -400 0 0 {name=p36 lab=VBP}
