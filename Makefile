@@ -54,7 +54,7 @@ $(LAYOUT_DIR)/sacora_mdac1.spice: spice/sacora_mdac1.sp build/xschem/sacora_ota1
 	    sed -n 's/^\*\*\.subckt /.subckt /p; s/^\*\*\.ends/.ends/p; /^[xX]/p' build/xschem/$$cell.spice; done; } > $@
 
 # Magic extracts each finger as a transistor of its own. The benches simulate the extraction with the
-# fingers joined again, as the kit's own LVS extraction gives them, which takes a third off convert's CPU
+# fingers joined again, as the kit's own LVS extraction gives them, which takes a quarter off convert's CPU
 # time (doc/layout.rst).
 $(LAYOUT_DIR)/sacora_mdac1.extracted.spice: $(LAYOUT_DIR)/sacora_mdac1.gds $(LAYOUT_DIR)/sacora_mdac1.spice sacora/merge.py
 	signoff extract signoff/sacora_mdac1.toml sacora_mdac1

@@ -102,3 +102,9 @@ At ff, 1.14 V and 105 C stage 2's output common mode stays at 0.5895 V, 10.5 mV 
 is at 0.602 V. The case at tt, 1.14 V and 105 C now settles. Both are the same shortfall of stage 2 at the low
 supply and 105 C, within a few millivolts of the window, and the failing case stands in ``signoff/pending``.
 At ss_cold the sampling spread on the extraction is 0.092 ns (0.090 ns on the schematic).
+
+After the opamps' M2 and the bias replica changed (commit dae3a13), startup was run again at the three
+crossings. At tt, 1.14 V and 105 C it settles in 1350 ns. At ff, 1.14 V and 105 C stage 2 stays at 0.5867 V,
+13.3 mV low, because the wider M4 replica moved both stages down by about 3 mV. At ss, 1.26 V and -40 C
+ngspice stops with "timestep too small" at node refp 0.41 us into the run. Both cases stand in
+``signoff/pending``. Settle, loopgain and sampling were not run again after that change.

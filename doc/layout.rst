@@ -59,14 +59,14 @@ Checks and extraction
 ``signoff run signoff/sacora_mdac1.toml`` runs the kit's KLayout DRC deck, LVS (Magic and netgen, flat)
 against ``build/layout/sacora_mdac1.spice`` (the MDAC with OTA1 and CMFB1 as plain subcircuits), and
 capacitance-only extraction. Its own row bounds the difference in wiring capacitance between the summing
-nodes, read from the extraction by ``sacora/wiring.py``. In the run of commit b681a93:
+nodes, read from the extraction by ``sacora/wiring.py``. In the clean-clone run of commit dae3a13:
 
 =================================== ======================
 Figure                              Value
 =================================== ======================
 DRC                                 no violation
 LVS                                 162 devices and 34 ports match
-Wiring capacitance, whole cell      2246 fF
+Wiring capacitance, whole cell      2254 fF
 Wiring on SUMP, SUMN                109.0 fF, 104.0 fF
 Summing-node imbalance              5.0 fF (at most 10)
 =================================== ======================
@@ -80,8 +80,8 @@ and keeps the estimated loads on the routes between cells (outputs and inputs) u
 Joined fingers
 --------------
 
-Magic extracts every finger as a transistor of its own, so the drawn MDAC has 424 transistors where the
-schematic has 131 devices with ``ng`` fingers, and the whole-circuit run slowed by half. ``make layout``
+Magic extracts every finger as a transistor of its own, so the drawn MDAC has 424 transistors where joined
+fingers leave 131, and convert took about 40 % more CPU time. ``make layout``
 therefore passes Magic's extraction through ``sacora/merge.py``, which joins fingers in parallel (same
 model, gate, bulk, length and finger width, drain and source either way round) into one device with
 ``ng`` fingers and the summed width and junction areas. That is the form in which the kit's own LVS
@@ -146,7 +146,31 @@ At the other corners (split against joined):
      - 0.0119 against 0.0082
      - 0.028 against 0.0276
      - 0.0006 against 0.0007
-CONVERT_CORNERS_PLACEHOLDER
+   * - convert: cal_error_lsb
+     - 0.055 against 0.052
+     - 0.074 against 0.063
+     - 0.067 against 0.051
+   * - convert: weight1_error_pct
+     - 0.077 against 0.074
+     - 0.068 against 0.059
+     - 0.014 against 0.024
+   * - convert: weight2_error_pct
+     - 0.070 against 0.070
+     - 0.054 against 0.054
+     - 0.0035 against 0.027
+   * - convert: gain1_error_pct
+     - -0.235 against -0.191
+     - -0.335 against -0.283
+     - -0.289 against -0.233
+   * - convert: cpu_s
+     - 2224 against 1615
+     - 2187 against 1587
+     - 2138 against 1566
+
+The joined convert figures at these corners are those of the clean-clone run of commit e1ea118 (1589 s of
+CPU at tt there), which is no slower than the schematic before the layout (1604 to 1657 s a corner). The
+split runs went three at a time on an otherwise idle machine. Every row holds either way. The joined netlist gives the stage a gain error about 0.05 % smaller,
+which the calibration absorbs, and the weight errors agree within 0.01 % but at ff_hot (0.024 %).
 
 A planted fault (``tests/faults/mdac1_cf_via_missing.patch``) leaves out the Via4 under one Cf unit of the
 p side, and LVS catches the floating bottom plate.

@@ -29,56 +29,62 @@ CLK ──► CLKGEN (sg13g2 cells) ──► phases    IBIAS ──► BIAS (ca
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn or extracted yet) and was made by the whole
-run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit 28f9116 under
-`.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
+The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-only extraction with the fingers
+joined), and every other block from its schematic with estimated wire loads. Every figure below was made by
+the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
+dae3a13 under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.048 LSB | | | | met |
-| Calibrated error, every corner | at most 1.0 LSB | 0.048 LSB | 0.053 LSB | 0.069 LSB | 0.083 LSB | met on the schematic |
-| Stage-1 weight error | at most 0.1 % | 0.023 % | 0.058 % | 0.039 % | 0.027 % | met |
-| Stage-2 weight error | at most 0.1 % | 0.011 % | 0.066 % | 0.021 % | 0.005 % | met |
-| Stage-1 gain error (reported) | none | -0.23 % | -0.24 % | -0.34 % | -0.30 % | |
-| Stage-2 gain error (reported) | none | -0.23 % | -0.24 % | -0.35 % | -0.31 % | |
-| Residue 40 ns into the amplify phase | at most 0.5 mV | 0.0041 mV | 0.0037 mV | 0.033 mV | 0.0016 mV | met on the schematic |
-| Stage-1 phase margin | at least 60 deg | 90.1 | 91.0 | 91.1 | 87.3 | met on the schematic |
-| Stage-2 phase margin | at least 60 deg | 89.4 | 90.3 | 90.2 | 86.6 | met on the schematic |
-| Common-mode phase margin | at least 60 deg | 103.1 | 95.7 | 102.0 | 113.3 | met on the schematic |
-| Start-up of the output common mode | at most 2000 ns | 1400 ns | 1300 ns | 1351 ns | 1600 ns | met |
-| Untrimmed offset, 30 samples | at most 6 mV | 4.40 mV worst | | | | met |
+| Calibrated error, every corner | at most 1.0 LSB | 0.048 LSB | 0.055 LSB | 0.071 LSB | 0.052 LSB | met, stage 1 extracted |
+| Stage-1 weight error | at most 0.1 % | 0.046 % | 0.052 % | 0.055 % | 0.024 % | met |
+| Stage-2 weight error | at most 0.1 % | 0.053 % | 0.045 % | 0.032 % | 0.027 % | met |
+| Stage-1 gain error (reported) | none | -0.19 % | -0.22 % | -0.31 % | -0.23 % | |
+| Stage-2 gain error (reported) | none | -0.25 % | -0.26 % | -0.37 % | -0.31 % | |
+| Residue 40 ns into the amplify phase | at most 0.5 mV | 0.0015 mV | 0.0089 mV | 0.016 mV | 0.0005 mV | met, stage 1 extracted |
+| Stage-1 phase margin | at least 60 deg | 86.8 | 87.8 | 87.9 | 84.4 | met, stage 1 extracted |
+| Stage-2 phase margin | at least 60 deg | 89.0 | 89.8 | 89.9 | 86.9 | met |
+| Common-mode phase margin | at least 60 deg | 97.0 | 89.8 | 96.6 | 103.6 | met, stage 1 extracted |
+| Start-up of the output common mode | at most 2000 ns | 1400 ns | 1401 ns | 1351 ns | 1500 ns | met |
+| Untrimmed offset, 30 samples | at most 6 mV | 2.33 mV worst | | | | met |
 | Comparator threshold error, 30 samples | at most 40 mV | | 13.5 mV worst | | | met |
 | Power at 10 MS/s | at most 3.0 mW | 1.93 mW | | | | met |
 | Model match, SNDR, logic bench, reset test, flow | | | | | | not built yet |
 
-The specification judges the calibrated error, the residue and the phase margins with stage 1 extracted.
-Its layout is not drawn yet, so those rows are met on the schematic only. The loop gains are measured by
-double injection at pins that each MDAC brings out for the purpose, with stage 2 or the stage-3 network as
-load. Crossings of the corners outside the locked four are in `doc/corners.rst`.
+The loop gains are measured by double injection at pins that each MDAC brings out for the purpose, with stage
+2 or the stage-3 network as load. The drawn MDAC alone passes `signoff run signoff/sacora_mdac1.toml` in the
+same run: no DRC violation, 162 devices and 34 ports matched by LVS, and 5.0 fF between the wiring
+capacitances of the two summing nodes (109.0 and 104.0 fF, at most 10 fF apart). Crossings of the corners
+outside the locked four are in `doc/corners.rst`.
 
 ### CPU time
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner (211 cycles, one ngspice thread with Icarus in the same process) | 1604 to 1657 s |
-| offset, 30 samples at tt | 299 s |
-| threshold, 30 samples at ss_cold | 252 s |
-| startup, one corner | 147 to 167 s |
-| power at tt | 284 s |
-| settle, one corner | 47 to 50 s |
-| loopgain, one corner | 16 to 135 s |
-| Whole `.ci/run` | 137 CPU-minutes (user plus system), 29 minutes on 8 cores |
+| convert, one corner (211 cycles, one ngspice thread with Icarus in the same process) | 1856 to 1907 s |
+| offset, 30 samples at tt | 7 to 9 s a sample |
+| threshold, 30 samples at ss_cold | 6 to 7 s a sample |
+| startup, one corner | 152 to 163 s |
+| power at tt | 278 s |
+| settle, one corner | 42 to 49 s |
+| loopgain, one corner | 12 to 157 s |
+| Whole `.ci/run` | 158 CPU-minutes (user plus system), 34 minutes on 8 cores |
 
-The convert figures are the bench's own `cpu_s` in that run. The other per-bench figures were taken with
-`/usr/bin/time` on `signoff sim` runs of the same circuits while other simulations shared the machine, which
-inflates CPU time by up to a fifth (convert took 1977 to 2019 s in such a run). The whole run stays under the
-150 CPU-minutes that a 2-core machine can carry within CI's 120 minutes.
+The convert figures are the bench's own `cpu_s` in the clean-clone run of commit dae3a13. The other
+per-bench figures are the wall time of each ngspice run (one thread) in the same run. The whole run misses the 150 CPU-minutes that a 2-core
+machine can carry within CI's 120 minutes, and stands in `signoff/pending` (ci_cpu_budget). The same commit
+took 172 CPU-minutes in one run and 158 in the next, and commit 318def9, which differs only in the width of
+the bias cell's M4 replica, took 136, with convert at 1601 to 1646 s a corner. The threshold bench, whose
+circuit did not change, took 6 to 9 s a sample in all three runs, while startup and convert slowed by a fifth
+after the replica change.
 
-The design notes in `doc/` give the details: `design_review.rst` (the review's failing cases and the runs
-that cover them), `design_failures.rst`, `ota_gain.rst` (opamp sizes, gain against output level, the gain
-error's split), `comparator.rst`, `clocks.rst`, `sampling.rst` (tracking delay of the stage-1 input
-switches) and `corners.rst` (crossed corners).
+The design notes in `doc/` give the details: `layout.rst` (the drawn MDAC, its extraction and the joined
+fingers), `design_review.rst` (the review's failing cases and the runs that cover them),
+`design_failures.rst`, `ota_gain.rst` (opamp sizes, gain against output level, the gain error's split),
+`comparator.rst`, `clocks.rst`, `sampling.rst` (tracking delay of the stage-1 input switches) and
+`corners.rst` (crossed corners).
 
 ## Set-up and use
 
