@@ -1,7 +1,7 @@
 """Joins the fingers of each drawn transistor in an extracted netlist back into one multi-finger device.
 
 Magic extracts every finger as a transistor of its own, which triples the device count of the drawn MDAC
-and doubles the time of the whole-circuit run. Fingers in parallel (same model, gate, bulk, length and
+and costs the whole-circuit run about 40 % more CPU time. Fingers in parallel (same model, gate, bulk, length and
 finger width, drain and source either way round) become one device with ng fingers and the summed width
 and junction areas, which the kit's model takes as given. Every other line passes unchanged.
 """
@@ -10,9 +10,9 @@ import re
 import sys
 from pathlib import Path
 
+from .units import spice_value
+
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
 SUMMED = ("w", "as", "ad", "ps", "pd")
 
 
@@ -21,10 +21,10 @@ class MergeError(RuntimeError):
 
 
 def number(text, line):
-    match = NUMBER.match(text)
-    if not match:
-        raise MergeError(f"unreadable value '{text}' in '{line}'")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        return spice_value(text)
+    except ValueError:
+        raise MergeError(f"unreadable value '{text}' in '{line}'") from None
 
 
 def parse_mos(line):

@@ -1,14 +1,13 @@
 """Wiring capacitance on the two summing nodes of the drawn stage-1 MDAC, read from its extraction."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
+from .units import spice_value
+
 CELL = "sacora_mdac1"
 NODES = ("SUMP", "SUMN")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)[a-zA-Z]*$")
 
 
 class WiringError(RuntimeError):
@@ -16,10 +15,10 @@ class WiringError(RuntimeError):
 
 
 def value_of(text):
-    match = VALUE.match(text)
-    if not match or match.group(2).lower() not in SCALE:
-        raise WiringError(f"unreadable capacitance '{text}'")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    try:
+        return spice_value(text)
+    except ValueError:
+        raise WiringError(f"unreadable capacitance '{text}'") from None
 
 
 def subcircuit_lines(text, cell):
