@@ -76,10 +76,14 @@ l2a BNC2 Q2A 1G
 * The sampling stage 2's own CMFB nodes and every comparator's input gates hold charge only, so every node
 * gets a 1 TOhm shunt and the operating point a start near the real one. Plain Newton runs away on the
 * bias cell from the ideal bias current's first iteration, so every operating point starts with gmin
-* stepping.
+* stepping. Without a start for two outputs of each bias cell (VCMI and VA0), gmin stepping failed at
+* ss_hot and each of the run's operating points went on to source stepping (157 s in all, against 12 to
+* 27 s at the other corners; now 14 to 24 s at all four, with the same figures). A start for all six
+* outputs made ff_hot five times slower.
 .option rshunt=1e12
 .nodeset v(SUM1P)=0.3 v(SUM1N)=0.3 v(OUT1P)=0.6 v(OUT1N)=0.6 v(CMC1)=0.7 v(BNC1)=0.55
 .nodeset v(SUM2P)=0.3 v(SUM2N)=0.3 v(OUT2P)=0.6 v(OUT2N)=0.6 v(CMC2)=0.7 v(BNC2)=0.55
+.nodeset v(VCMI1)=0.34 v(VCMI2)=0.34 v(VA01)=0.52 v(VA02)=0.52
 
 .control
 set wr_singlescale

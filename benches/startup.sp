@@ -35,9 +35,11 @@ xfe VDD 0 VINP VINN REFP REFN VCM IBIAS CLK 0 0 0 0 0 0 0
 xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3
 
 * Trapezoidal integration stopped on "timestep too small" at node refp during the ramp (ss_cold at
-* 1.26 V), so this bench integrates with gear.
+* 1.26 V), so this bench integrates with gear. With a largest step of 5 ns, gear accepted a 4.1 ns step
+* across a transition of the clock generator's delay gates at a 0.51 V supply (ss, 1.26 V, -40 C) and
+* Newton found no next point from there; the largest step is 2 ns.
 .option method=gear
-.tran 5n 2.2u uic
+.tran 2n 2.2u uic
 .save v(xfe.res1p) v(xfe.res1n) v(RESP) v(RESN) v(xfe.p1) v(xfe.p2)
 
 .control

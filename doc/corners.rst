@@ -103,8 +103,33 @@ is at 0.602 V. The case at tt, 1.14 V and 105 C now settles. Both are the same s
 supply and 105 C, within a few millivolts of the window, and the failing case stands in ``signoff/pending``.
 At ss_cold the sampling spread on the extraction is 0.092 ns (0.090 ns on the schematic).
 
-After the opamps' M2 and the bias replica changed (commit dae3a13), startup was run again at the three
-crossings. At tt, 1.14 V and 105 C it settles in 1350 ns. At ff, 1.14 V and 105 C stage 2 stays at 0.5867 V,
-13.3 mV low, because the wider M4 replica moved both stages down by about 3 mV. At ss, 1.26 V and -40 C
-ngspice stops with "timestep too small" at node refp 0.41 us into the run. Both cases stand in
-``signoff/pending``. Settle, loopgain and sampling were not run again after that change.
+After the opamps' M2 and the bias replica changed (commit dae3a13), the benches that hold the opamps were run
+again at the three crossings on the extraction with the fingers joined, settle and loopgain on commit 96f13c6
+(whose circuit is that of dae3a13), startup with its 2 ns largest step (``signoff sim ... --at``). The
+sampling bench holds no opamp and was not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench (limit)
+     - ss, 1.26 V, -40 C
+     - ff, 1.14 V, 105 C
+     - tt, 1.14 V, 105 C
+   * - settle (0.5 mV)
+     - 0.0005 mV
+     - 0.0048 mV
+     - 0.0112 mV
+   * - startup (2000 ns)
+     - 1400 ns
+     - not settled
+     - 1351 ns
+   * - loopgain, stage 1 / stage 2 / common mode (60 deg)
+     - 88.3 / 90.1 / 95.2
+     - 84.4 / 86.9 / 102.6
+     - 86.4 / 88.6 / 98.5
+
+At ff, 1.14 V and 105 C stage 2 stays at 0.5868 V, 13.2 mV low, because the wider M4 replica moved both
+stages down by about 3 mV; the case stands in ``signoff/pending``. At ss, 1.26 V and -40 C the start-up bench
+had first stopped with "timestep too small" at node refp 0.41 us into the run, with a 5 ns largest step;
+``doc/design_failures.rst`` gives the cause, and the bench now runs to the end there.

@@ -44,6 +44,84 @@ unchanged deck on the residues read at the edge starts and on every code the log
 The unchanged deck is itself good to about 15 uV (trtol 4 against 7), so further savings need a cheaper
 circuit or a smoother bench quantizer switch rather than looser settings.
 
+With stage 1 extracted the whole CI run needed 158 and 172 CPU-minutes in two clean-clone runs of commit
+dae3a13, against 150. convert took 1856 to 1907 s a corner in the first and 1993 to 2071 s in the second,
+and 1601 to 1646 s in a run of commit 318def9. All three wrote the same number of points at tt (49609,
+49609 and 49639), so the spread came from the host and not from the circuit. Of those points, 18024 were
+steps at the 1 ns bound in the quiet stretches, and about 66 a cycle fell in each of the 5 ns after the two
+clock edges. Whole runs at tt, each with one change to the deck of dae3a13, were run side by side on a loaded
+machine and compared with the clean-clone run (so their CPU times compare with each other only; the
+unchanged deck took 4202 s there):
+
+- KLU: every code, residue and figure the same (weights to 1e-7 %), 4083 s.
+- A largest step of 2 ns: every code the same, residues within 4.5 uV (stage 1) and 17.5 uV (stage 2),
+  weight errors within 0.0007 %, calibrated error unchanged, 3933 s; with KLU as well, 3806 s.
+- KLU and a largest step of 5 ns: 3597 s, but 47 of the ramp's codes moved by one count, stage 2's residue
+  by 266 uV, and the calibrated error went from 0.048 to 0.103 LSB. Not kept.
+- Gear at 5 ns ran slower per cycle than the unchanged deck over its first 36 cycles and was stopped.
+
+The calibration averaged four samples per forced decision (avg = 2, the plan's choice). The run has no
+noise, and every sample of a forced decision gave the same code, so one sample (avg = 0) gives the same
+weights by the logic's own rounding, (4a + 4) >> 3 = (a + 1) >> 1. The logic then reports ready 18 cycles
+sooner and the run has 193 cycles instead of 211.
+
+convert now uses KLU, a 2 ns largest step and avg = 0. Whole runs at the four corners (``signoff sim``, four
+at a time on 8 cores) against the clean-clone run of dae3a13:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure, before / after
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - cal_error (LSB)
+     - 0.0477 / 0.0477
+     - 0.0551 / 0.0551
+     - 0.0714 / 0.0714
+     - 0.0523 / 0.0492
+   * - weight1_error (%)
+     - 0.0459 / 0.0454
+     - 0.0520 / 0.0517
+     - 0.0547 / 0.0543
+     - 0.0241 / 0.0237
+   * - weight2_error (%)
+     - 0.0525 / 0.0519
+     - 0.0454 / 0.0451
+     - 0.0325 / 0.0318
+     - 0.0269 / 0.0266
+   * - gain1_error (%)
+     - -0.1904 / -0.1904
+     - -0.2189 / -0.2193
+     - -0.3119 / -0.3122
+     - -0.2324 / -0.2326
+   * - largest residue change, stage 1 / stage 2 (uV)
+     - 3.2 / 17.6
+     - 7.5 / 7.6
+     - 3.5 / 4.3
+     - 9.0 / 9.5
+   * - ramp codes changed
+     - 0
+     - 0
+     - 0
+     - 3, by one count
+   * - CPU time (s)
+     - 1881 / 1307
+     - 1907 / 1364
+     - 1870 / 1302
+     - 1856 / 1321
+
+Both digital weights and every code the logic saw during calibration are the same at every corner, and so is
+every stage decision of the ramp. The residues move by no more than the deck's own accuracy. The CPU times
+before come from the clean-clone run, the ones after from runs four at a time on the same machine.
+
+The start-up bench's step went from 5 to 2 ns at the same time (see "Time step failures with trapezoidal
+integration"), which adds about 13 % to its points. The loop-gain bench at ss_hot spent 157 s on source
+stepping for each of its operating points; a start for two outputs of each bias cell brings it to 14 to 24 s
+a corner with the same figures.
+
 Opamp DC gain below 70 dB
 -------------------------
 
@@ -157,6 +235,16 @@ The change to trapezoidal integration at reltol 1e-3, made for speed, caused "ti
 start-up bench at ss_hot (1.05 us, node refp) and at ss_cold with 1.26 V (0.42 us). The start-up bench now
 integrates with gear and runs to the end at every corner. In the threshold bench it was the other way round:
 one of 30 samples stopped with gear, and trapezoidal integration ran all of them.
+
+Once stage 1 was extracted, the start-up bench stopped again at ss, 1.26 V and -40 C, with gear, on "timestep
+too small" at node refp 408 ns into the ramp (commit dae3a13). The supply was at 0.51 V. Every node written up
+to the stop showed that gear had accepted a 4.1 ns step, the largest the 5 ns print step allowed, across a
+transition of the clock generator's delay gates (one gate node moved from 0.23 V to 0.47 V within it), and
+Newton found no next point from there at any step. With gear, largest steps of 4, 3, 2 and 1 ns, and with
+trapezoidal integration, the run went to the end and gave 1400 ns; maxord 2 and gmin 1e-11 stopped at the same
+instant. The bench now asks for a 2 ns largest step, half of the step that failed. It writes about 13 % more
+points, gives the same start-up times at the four corners (1400, 1401, 1351 and 1500 ns) and 1400 ns at ss,
+1.26 V and -40 C.
 
 Direct weights read on the clock edge
 -------------------------------------

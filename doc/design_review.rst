@@ -88,8 +88,9 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
        CPU-minutes, beyond what 2 cores finish in 120 minutes.
      - high
      - ``.option xtrtol=7`` in convert, mismatch benches that settle in a few cycles per polarity, shorter
-       settle, startup and threshold decks, and the circuit fault aimed at loopgain. Each long bench's CPU
-       time is recorded.
+       settle, startup and threshold decks, and the circuit fault aimed at loopgain. Later, KLU, a 2 ns
+       largest step and one sample per forced decision (avg = 0) in convert. Each long bench's CPU time is
+       recorded.
      - The README's CPU table, from the whole run of ``.ci/run``.
    * - 12
      - Once sacora_mdac1 is drawn, the opamp gates and CMFB control nodes lie inside one flat extracted

@@ -15,7 +15,9 @@ from .waves import WaveError, edge_starts, read_wrdata, sample
 PERIOD = 100e-9
 RAMP_UP = 1e-6              # supplies, references, bias and input common mode rise together
 RESET_CYCLES = 2
-RAMP_START_CYCLE = 80
+# The logic waits 32 cycles after reset and reports ready about 24 cycles later at avg = 0; the ramp starts
+# two cycles after it reports ready.
+RAMP_START_CYCLE = 62
 RAMP_POINTS = 128
 TAIL_CYCLES = 3
 LOGIC_OUTPUTS = ["CALHOLD", "F1EN", "F1D_1", "F1D_0", "F2EN", "F2D_1", "F2D_0"]
@@ -110,8 +112,9 @@ def deck(root, header, netlist, stop):
         f"vrst RST_A 0 PWL(0 0 {RESET_CYCLES * PERIOD + 20e-9:.4e} 0 {RESET_CYCLES * PERIOD + 20.1e-9:.4e} 1)",
         "aclk [CLK] [DCLK] clockbridge",
         "arst [RST_A] [DRST] bitbridge",
-        "vone ONE 0 1",
-        "aavg [0 0 ONE 0] [AVG3 AVG2 AVG1 AVG0] bitbridge",
+        "* avg = 0, one sample per forced decision. The run has no noise, so every sample of a forced decision",
+        "* gives the same code and a longer average gives the same weights at more cycles.",
+        "aavg [0 0 0 0] [AVG3 AVG2 AVG1 AVG0] bitbridge",
         "adec [D1_1 D1_0 D2_1 D2_0] [DD1_1 DD1_0 DD2_1 DD2_0] logicbridge",
         "acal [DCLK DRST AVG3 AVG2 AVG1 AVG0 " + " ".join(f"B{bit}" for bit in range(11, -1, -1)) + " DD1_1 DD1_0 DD2_1 DD2_0]",
         "+ [" + " ".join(f"L_{name}" for name in LOGIC_OUTPUTS) + " L_READY] null cosim",
@@ -130,7 +133,11 @@ def deck(root, header, netlist, stop):
         "* ngspice cuts trtol to 1 for the XSPICE parts; the default of 7 gives the same residues read away",
         "* from the clock edges at a third less CPU time.",
         ".option xtrtol=7",
-        f".tran 1n {stop:.6e} uic",
+        "* KLU solves the same matrix as Sparse 1.3 and gave the same figures at a few per cent less CPU time.",
+        "* A largest step of 2 ns rather than the print step of 1 ns moved no code; 5 ns moved 48 of the ramp's",
+        "* codes and doubled the calibrated error, because the quiet stretches need the 2 ns bound for accuracy.",
+        ".option klu",
+        f".tran 1n {stop:.6e} 0 2n uic",
         ".save " + " ".join(SAVED),
         ".control",
         "set wr_singlescale",

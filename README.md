@@ -98,8 +98,8 @@ with the machine image. Two commands do the rest on a fresh machine:
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-`make convert` takes about half an hour of CPU. While ngspice runs it prints the simulated clock cycle every
-20 cycles (`convert: cycle 120 of 211 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight
+`make convert` takes about 25 minutes of CPU. While ngspice runs it prints the simulated clock cycle every
+20 cycles (`convert: cycle 120 of 193 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight
 and gain errors, the digital and direct weights, cpu_s) and one line per row judged at tt. It exits
 non-zero while any row at tt is missed or has no figure. Today that is always the case, because the
 model_match row has no figure until the real-number model exists (it stands in `signoff/pending`), so make
