@@ -32,15 +32,15 @@ CLK ──► CLKGEN (sg13g2 cells) ──► phases    IBIAS ──► BIAS (ca
 The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-only extraction with the fingers
 joined), and every other block from its schematic with estimated wire loads. Every figure below was made by
 the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
-dae3a13 under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
+a36887e under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.048 LSB | | | | met |
-| Calibrated error, every corner | at most 1.0 LSB | 0.048 LSB | 0.055 LSB | 0.071 LSB | 0.052 LSB | met, stage 1 extracted |
-| Stage-1 weight error | at most 0.1 % | 0.046 % | 0.052 % | 0.055 % | 0.024 % | met |
-| Stage-2 weight error | at most 0.1 % | 0.053 % | 0.045 % | 0.032 % | 0.027 % | met |
+| Calibrated error, every corner | at most 1.0 LSB | 0.048 LSB | 0.055 LSB | 0.071 LSB | 0.049 LSB | met, stage 1 extracted |
+| Stage-1 weight error | at most 0.1 % | 0.045 % | 0.052 % | 0.054 % | 0.024 % | met |
+| Stage-2 weight error | at most 0.1 % | 0.052 % | 0.045 % | 0.032 % | 0.027 % | met |
 | Stage-1 gain error (reported) | none | -0.19 % | -0.22 % | -0.31 % | -0.23 % | |
 | Stage-2 gain error (reported) | none | -0.25 % | -0.26 % | -0.37 % | -0.31 % | |
 | Residue 40 ns into the amplify phase | at most 0.5 mV | 0.0015 mV | 0.0089 mV | 0.016 mV | 0.0005 mV | met, stage 1 extracted |
@@ -63,22 +63,23 @@ outside the locked four are in `doc/corners.rst`.
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner (211 cycles, one ngspice thread with Icarus in the same process) | 1856 to 1907 s |
-| offset, 30 samples at tt | 7 to 9 s a sample |
-| threshold, 30 samples at ss_cold | 6 to 7 s a sample |
-| startup, one corner | 152 to 163 s |
-| power at tt | 278 s |
-| settle, one corner | 42 to 49 s |
-| loopgain, one corner | 12 to 157 s |
-| Whole `.ci/run` | 158 CPU-minutes (user plus system), 34 minutes on 8 cores |
+| convert, one corner (193 cycles, one ngspice thread with Icarus in the same process) | 1362 to 1392 s |
+| offset, 30 samples at tt | 251 s (7 to 16 s a sample) |
+| threshold, 30 samples at ss_cold | 206 s (5 to 12 s a sample) |
+| startup, one corner | 142 to 154 s |
+| power at tt | 285 s |
+| settle, one corner | 38 to 48 s |
+| loopgain, one corner | 10 to 23 s |
+| Whole `.ci/run` | 120 CPU-minutes (7185 s user, 42 s system), 24.5 minutes on 8 cores |
 
-The convert figures are the bench's own `cpu_s` in the clean-clone run of commit dae3a13. The other
-per-bench figures are the wall time of each ngspice run (one thread) in the same run. The whole run misses the 150 CPU-minutes that a 2-core
-machine can carry within CI's 120 minutes, and stands in `signoff/pending` (ci_cpu_budget). The same commit
-took 172 CPU-minutes in one run and 158 in the next, and commit 318def9, which differs only in the width of
-the bias cell's M4 replica, took 136, with convert at 1601 to 1646 s a corner. The threshold bench, whose
-circuit did not change, took 6 to 9 s a sample in all three runs, while startup and convert slowed by a fifth
-after the replica change.
+The convert figures are the bench's own `cpu_s` in the clean-clone run of commit a36887e. The other
+per-bench figures are the wall time of each ngspice run (one thread) in the same run, which shared the 8 cores
+with up to seven others, so the single samples spread. The whole run stays under the 150 CPU-minutes that a
+2-core machine can carry within CI's 120 minutes. Earlier clean-clone runs took 158 and 172 CPU-minutes for one
+commit (dae3a13) with the same number of simulated points, so the figure moves by about a tenth with the
+host's load. convert got cheaper through KLU, a 2 ns largest step and one sample per forced decision during
+calibration, with the same digital weights and decisions at every corner (`doc/design_failures.rst`,
+"Whole-circuit simulation ten times slower than planned").
 
 The design notes in `doc/` give the details: `layout.rst` (the drawn MDAC, its extraction and the joined
 fingers), `design_review.rst` (the review's failing cases and the runs that cover them),
@@ -98,7 +99,7 @@ with the machine image. Two commands do the rest on a fresh machine:
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-`make convert` takes about 25 minutes of CPU. While ngspice runs it prints the simulated clock cycle every
+`make convert` takes about 23 minutes of CPU. While ngspice runs it prints the simulated clock cycle every
 20 cycles (`convert: cycle 120 of 193 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight
 and gain errors, the digital and direct weights, cpu_s) and one line per row judged at tt. It exits
 non-zero while any row at tt is missed or has no figure. Today that is always the case, because the
