@@ -58,7 +58,8 @@ unchanged deck took 4202 s there):
   weight errors within 0.0007 %, calibrated error unchanged, 3933 s; with KLU as well, 3806 s.
 - KLU and a largest step of 5 ns: 3597 s, but 47 of the ramp's codes moved by one count, stage 2's residue
   by 266 uV, and the calibrated error went from 0.048 to 0.103 LSB. Not kept.
-- Gear at 5 ns ran slower per cycle than the unchanged deck over its first 36 cycles and was stopped.
+- Gear with a 5 ns largest step was started and stopped after 36 cycles, before it gave any figure; its
+  cost was not measured.
 
 The calibration averaged four samples per forced decision (avg = 2, the plan's choice). The run has no
 noise, and every sample of a forced decision gave the same code, so one sample (avg = 0) gives the same
