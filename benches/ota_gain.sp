@@ -77,6 +77,10 @@ lsfirst xs1.vbn SFIRST 10k
 bsout SOUT 0 V = (v(RES1P) + v(RES1N)) / 2 + v(VBP0) - v(VCM)
 lsout xs1.vcmfb SOUT 10k
 
+* The sweep's first point, with both opamps driven to full swing, found no operating point at ss_cold
+* (plain Newton, gmin and source stepping all failed) until each bias cell's VCMI output had a start.
+.nodeset v(x1.vcmi)=0.34 v(x2.vcmi)=0.34 v(VCMI)=0.34
+
 .control
 * Differential input swept across the whole output range
 dc vid -6m 6m 5u
@@ -146,6 +150,9 @@ let summing_capacitance = 1015 + cgg_ff + cgsol_ff + cgdol_ff
 set summing_capacitance = $&summing_capacitance
 
 * Static transfer, read 1 ns before each lengthened amplify phase ends
+* Trapezoidal integration stopped on "timestep too small" at the clock edge 500 ns into this run at
+* ss_cold; gear runs it to the end at every corner.
+option method=gear
 tran 1n 1.8u
 let residue = v(RES1P) - v(RES1N)
 let first = v(xs1.xmdac.ap) - v(xs1.xmdac.an)

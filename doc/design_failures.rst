@@ -127,10 +127,10 @@ Opamp DC gain below 70 dB
 -------------------------
 
 The plan asks for at least 70 dB of DC gain with at most 3 dB of droop over ±0.25 V per side, so that the
-weights measured at full swing serve at half swing. The opamps give 59.1 to 63.6 dB over the four corners,
-with 1.3 to 2.6 dB of droop (``make ota-gain``, ``doc/ota_gain.rst``). The gain bench also gives the weight
-split, the change in stage-1 gain error between full and half swing, which is what the weight rows see. It is
-at most 0.023 % (ss_hot) against the 0.1 % limit, so less gain serves. The gain is not what made the first
+weights measured at full swing serve at half swing. The opamps give 58.4 to 62.6 dB over the four corners,
+with 1.3 to 2.5 dB of droop (``make ota-gain`` on the present sizes, ``doc/ota_gain.rst``). The gain bench also
+gives the weight split, the change in stage-1 gain error between full and half swing, which is what the weight
+rows see. It is at most 0.025 % (ss_hot) against the 0.1 % limit, so less gain serves. The gain is not what made the first
 weight errors (see "Direct weights read on the clock edge"). Three attempts at more second-stage gain were
 recorded and not taken: M3 at L = 2 um (21.8 to 24.1 in the second stage, with the output common mode
 spreading from 0.590 to 0.620 V over the corners), M4 also at L = 1 um (28.3 at tt), and a variant with longer
@@ -246,6 +246,13 @@ trapezoidal integration, the run went to the end and gave 1400 ns; maxord 2 and 
 instant. The bench now asks for a 2 ns largest step, half of the step that failed. It writes about 13 % more
 points, gives the same start-up times at the four corners (1400, 1401, 1351 and 1500 ns) and 1400 ns at ss,
 1.26 V and -40 C.
+
+The gain bench (``make ota-gain``, outside CI) failed at ss_cold once M2 had grown: the first point of its
+gain sweep, with both opamps driven to full swing, found no operating point (plain Newton, gmin and source
+stepping and the transient fallback all failed, and the bench printed no figure), and its static-transfer run
+stopped on "timestep too small" at the clock edge 500 ns in. A start value for each bias cell's VCMI output
+lets the sweep converge (starts for VA0 as well, or for the outputs alone, did not), and gear runs the static
+transfer to the end. The bench now gives its figures at all four corners.
 
 Direct weights read on the clock edge
 -------------------------------------

@@ -156,7 +156,8 @@ centre to the lower end.
 ``make ota-gain`` runs ``signoff sim signoff/sacora.toml ota_gain --corner C
 -j 1`` for every corner and keeps the output in build/records.
 
-.. list-table:: DC gain and static transfer of both opamps (schematic)
+.. list-table:: DC gain and static transfer of both opamps (schematic, the circuit of commit cec99d1, the
+   bench as it now stands)
    :header-rows: 1
 
    * - Corner
@@ -165,44 +166,46 @@ centre to the lower end.
      - Output common mode (V)
      - Stage-1 gain error, full swing (%)
      - Weight split (%)
-     - CPU (s)
+     - Wall time (s)
    * - tt
-     - 63.6
-     - 1.31
-     - 0.604
-     - -0.24
-     - 0.008
-     - 100
-   * - ss_cold
-     - 61.9
-     - 1.49
-     - 0.600
+     - 62.6
+     - 1.30
+     - 0.601
      - -0.26
-     - 0.012
-     - 98
-   * - ss_hot
-     - 59.1
-     - 2.57
+     - 0.009
+     - 70
+   * - ss_cold
+     - 60.9
+     - 1.47
      - 0.598
-     - -0.36
-     - 0.023
-     - 118
+     - -0.29
+     - 0.012
+     - 87
+   * - ss_hot
+     - 58.4
+     - 2.53
+     - 0.595
+     - -0.39
+     - 0.025
+     - 73
    * - ff_hot
      - 61.8
-     - 1.71
-     - 0.609
+     - 1.68
+     - 0.605
      - -0.31
      - 0.013
-     - 169
+     - 85
 
-OTA1 and OTA2 give the same figures. No corner reaches the 70 dB of the gain budget, and
-the shorter input pair costs 2.8 dB against the first landing (66.4 dB at tt,
-61.8 dB at ss_hot), because its output resistance is lower. Less gain serves
-here. The weight split is 0.023 % or less at every corner, against 0.1 % for
-each weight, because the feedback factor rose from 0.21 to 0.36 and the
-neutralization removed most of the part that followed the second stage's
-droop. The weights of the whole converter are judged by the convert bench,
-which was not run with these sizes.
+OTA1 and OTA2 give the same figures. No corner reaches the 70 dB of the gain budget. The figures are those of
+the present sizes, with M2 at four times its first area; before that change the gain was about 1 dB higher
+(63.6 dB at tt, 59.1 dB at ss_hot). Less gain serves here. The weight split is 0.025 % or less at every
+corner, against 0.1 % for each weight, because the feedback factor rose from 0.21 to 0.36 and the
+neutralization removed most of the part that followed the second stage's droop. The convert bench, with
+these sizes and stage 1 extracted, gives weight errors of 0.054 % or less at every corner (README, Results).
+
+Until the start values and gear were added (``doc/design_failures.rst``, "Time step failures with
+trapezoidal integration"), the bench found no operating point for its gain sweep at ss_cold, and the
+static-transfer run stopped at 500 ns there.
 
 Settling
 --------
@@ -329,6 +332,10 @@ fixed crossover Cc goes as beta·gm, so it falls as 1/(beta^2·gm). Reaching
 1.0e-8 V^2 needs about three times the input gm at the same feedback factor,
 that is about four times the first-stage current, which the bias copies and the
 tail's 0.25 V of headroom do not allow with this input pair.
+
+These estimates were made before M2 grew to four times its area, which moved its share, and were not
+repeated. The model bench is to take the opamp's ``.noise`` at each corner for the SNDR row; until it exists
+the row stands in ``signoff/pending`` with these figures.
 
 Offset
 ------
