@@ -32,7 +32,7 @@ CLK ──► CLKGEN (sg13g2 cells) ──► phases    IBIAS ──► BIAS (ca
 The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-only extraction with the fingers
 joined), and every other block from its schematic with estimated wire loads. Every figure below was made by
 the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
-a36887e under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
+b2be57b under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
@@ -63,21 +63,21 @@ outside the locked four are in `doc/corners.rst`.
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner (193 cycles, one ngspice thread with Icarus in the same process) | 1362 to 1392 s |
-| offset, 30 samples at tt | 251 s (7 to 16 s a sample) |
-| threshold, 30 samples at ss_cold | 206 s (5 to 12 s a sample) |
-| startup, one corner | 142 to 154 s |
-| power at tt | 285 s |
-| settle, one corner | 38 to 48 s |
-| loopgain, one corner | 10 to 23 s |
-| Whole `.ci/run` | 120 CPU-minutes (7185 s user, 42 s system), 24.5 minutes on 8 cores |
+| convert, one corner (193 cycles, one ngspice thread with Icarus in the same process) | 1337 to 1369 s |
+| offset, 30 samples at tt | 285 s (7 to 18 s a sample) |
+| threshold, 30 samples at ss_cold | 210 s (5 to 10 s a sample) |
+| startup, one corner | 167 to 183 s |
+| power at tt | 265 s |
+| settle, one corner | 48 to 53 s |
+| loopgain, one corner | 12 to 24 s |
+| Whole `.ci/run` | 121 CPU-minutes (7241 s user, 43 s system), 24.3 minutes on 8 cores |
 
-The convert figures are the bench's own `cpu_s` in the clean-clone run of commit a36887e. The other
+The convert figures are the bench's own `cpu_s` in the clean-clone run of commit b2be57b. The other
 per-bench figures are the wall time of each ngspice run (one thread) in the same run, which shared the 8 cores
 with up to seven others, so the single samples spread. The whole run stays under the 150 CPU-minutes that a
-2-core machine can carry within CI's 120 minutes. Earlier clean-clone runs took 158 and 172 CPU-minutes for one
-commit (dae3a13) with the same number of simulated points, so the figure moves by about a tenth with the
-host's load. convert got cheaper through KLU, a 2 ns largest step and one sample per forced decision during
+2-core machine can carry within CI's 120 minutes. Clean-clone runs of a36887e and cec99d1, which simulate
+the same circuit with the same benches, took 120 and 111 CPU-minutes, and two of commit dae3a13 took 158 and
+172 with the same number of simulated points, so the figure moves by about a tenth with the host's load. convert got cheaper through KLU, a 2 ns largest step and one sample per forced decision during
 calibration, with the same digital weights and decisions at every corner (`doc/design_failures.rst`,
 "Whole-circuit simulation ten times slower than planned").
 
