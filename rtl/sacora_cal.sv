@@ -27,7 +27,8 @@ module sacora_cal (
   localparam logic [16:0] W1_NOMINAL = 17'd52429;  // 3276.8
   localparam logic [16:0] W2_NOMINAL = 17'd26214;  // 1638.4
 
-  localparam int STARTUP = 32;
+  // Start-up of the front end, 2000 ns at most, at the 10 MHz clock
+  localparam int STARTUP = 20;
 
   // Edges skipped after a force is set. The first sample taken under the new
   // force arrives two edges later, and it and the next one are dropped so the

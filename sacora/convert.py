@@ -15,9 +15,9 @@ from .waves import WaveError, edge_starts, read_wrdata, sample
 PERIOD = 100e-9
 RAMP_UP = 1e-6              # supplies, references, bias and input common mode rise together
 RESET_CYCLES = 2
-# The logic waits 32 cycles after reset and reports ready about 24 cycles later at avg = 0; the ramp starts
-# two cycles after it reports ready.
-RAMP_START_CYCLE = 62
+# The logic waits 20 cycles after reset and reports ready 24 cycles later at avg = 0; the ramp starts a few
+# cycles after it reports ready.
+RAMP_START_CYCLE = 50
 RAMP_POINTS = 128
 TAIL_CYCLES = 3
 LOGIC_OUTPUTS = ["CALHOLD", "F1EN", "F1D_1", "F1D_0", "F2EN", "F2D_1", "F2D_0"]
@@ -27,6 +27,9 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\
 # Share of the swing that a clock has left its rail by when the switch it drives starts to open. The
 # residues and the back-end code are read there, before the edge kicks them.
 EDGE_START = 0.05
+# Track-and-hold conductance when on, and the share of the supply over which it turns off
+HOLD_SIEMENS = 0.1
+HOLD_WIDTH = 0.005
 PROGRESS_CYCLES = 20
 
 
@@ -34,11 +37,16 @@ class BenchError(RuntimeError):
     pass
 
 
-def ramp_source():
+def ramp_inputs():
+    """The ramp's points; SACORA_RAMP_OFFSET moves them within their steps for records off the CI ramp."""
+    return measure.ramp_points(RAMP_POINTS, os.environ.get("SACORA_RAMP_OFFSET", 0.5))
+
+
+def ramp_source(vin):
     """PWL text of both input pins: one ramp point per cycle, changed early in phase 1."""
     positive, negative = [f"0 0 {RAMP_UP:.4e} 0.6"], [f"0 0 {RAMP_UP:.4e} 0.6"]
     before = 0.0
-    for index, value in enumerate(measure.ramp_points(RAMP_POINTS)):
+    for index, value in enumerate(vin):
         start = (RAMP_START_CYCLE + index) * PERIOD + 1e-9
         for words, sign in ((positive, 1), (negative, -1)):
             words.append(f"{start:.6e} {0.6 + sign * before / 2:.6f} {start + 0.5e-9:.6e} {0.6 + sign * value / 2:.6f}")
@@ -46,8 +54,8 @@ def ramp_source():
     return " ".join(positive), " ".join(negative)
 
 
-def deck(root, header, netlist, stop):
-    positive, negative = ramp_source()
+def deck(root, header, netlist, stop, vin):
+    positive, negative = ramp_source(vin)
     bits = " ".join(f"BIT{bit}" for bit in range(12))
     digital_bits = " ".join(f"DB{bit}" for bit in range(12))
     lines = [
@@ -61,7 +69,7 @@ def deck(root, header, netlist, stop):
         "",
         "* POWER-UP",
         "* Every node starts at zero (uic) and the sources ramp together, so the front end starts itself as",
-        "* on silicon. The logic's start-up wait of 32 cycles covers it before calibration begins.",
+        "* on silicon. The logic's start-up wait of 20 cycles covers it before calibration begins.",
         f"vdd VDD 0 PWL(0 0 {RAMP_UP:.4e} {{vdd}})",
         f"vrefp REFP_S 0 PWL(0 0 {RAMP_UP:.4e} 0.85)",
         f"vrefn REFN_S 0 PWL(0 0 {RAMP_UP:.4e} 0.35)",
@@ -95,12 +103,13 @@ def deck(root, header, netlist, stop):
         "* of the last few ns of stage 2's amplify phase, because a quantizer fed the moving residue toggles",
         "* its bits thousands of times a cycle and each toggle cuts the analog time step. It holds where BCLK",
         f"* starts to fall ({1 - EDGE_START:.2f} of the supply), the instant at which the fits read the residue too.",
+        "* Its conductance turns over smoothly within 1 % of the supply about that level, because an ideal",
+        "* switch with no hysteresis stopped the run on 'timestep too small' where it met the control level.",
         "eresidue RESIDUE 0 RESP RESN 1",
         "vwindow WINDOW 0 PULSE(0 1 46n 0.1n 0.1n 5n 100n)",
         "btrack TRACK 0 V = v(WINDOW) * v(BCLK)",
-        "strack RESIDUE HELD TRACK 0 track",
+        f"bhold RESIDUE HELD I = (v(RESIDUE) - v(HELD)) * {HOLD_SIEMENS} * (0.5 + 0.5 * tanh((v(TRACK) - {1 - EDGE_START} * vdd) / ({HOLD_WIDTH} * vdd)))",
         "chold HELD 0 1p",
-        f".model track sw(vt={{{1 - EDGE_START}*vdd}} vh=0 ron=10 roff=1e12)",
         "bcode CODE 0 V = max(0, min(4095, floor(v(HELD) * 4096 / 1.25 + 2048)))",
         *(f"bbit{bit} BIT{bit} 0 V = floor(v(CODE) / {2 ** bit}) - 2 * floor(v(CODE) / {2 ** (bit + 1)})" for bit in range(12)),
         f"abits [{bits}] [{digital_bits}] bitbridge",
@@ -173,7 +182,7 @@ def simulate(root, folder):
     link.symlink_to(vvp)
     stop = (RAMP_START_CYCLE + RAMP_POINTS + TAIL_CYCLES) * PERIOD
     path = folder / "convert.sp"
-    path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop))
+    path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, ramp_inputs()))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cycles = round(stop / PERIOD)
     (folder / "cosim.log").unlink(missing_ok=True)
@@ -207,7 +216,7 @@ def figures(folder):
     waves = read_wrdata(folder / "convert.txt")
     logic = measure.read_cosim_log(folder / "cosim.log")
     time = waves["time"]
-    vin = measure.ramp_points(RAMP_POINTS)
+    vin = ramp_inputs()
 
     # SAMPLING INSTANTS
     # Stage 1 takes the input when P1E falls, stage 2 holds res1 when P2E falls, and the back end holds

@@ -55,12 +55,18 @@ def _positive(value, name):
 
 
 # RAMP
-def ramp_points(n=128):
-    """Differential inputs of the ramp, centred in n equal steps over full scale."""
+def ramp_points(n=128, offset=0.5):
+    """Differential inputs of the ramp in n equal steps over full scale, each offset into its step."""
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 2:
         raise MeasureError(f"ramp needs an integer count of at least 2, got {n!r}")
+    try:
+        offset = float(offset)
+    except (TypeError, ValueError):
+        raise MeasureError(f"ramp offset is not a number: {offset!r}") from None
+    if not 0.0 <= offset < 1.0:
+        raise MeasureError(f"ramp offset must lie in [0, 1) of a step, got {offset!r}")
     step = FULL_SCALE / n
-    return -FULL_SCALE / 2 + (np.arange(n) + 0.5) * step
+    return -FULL_SCALE / 2 + (np.arange(n) + offset) * step
 
 
 # LINEARITY

@@ -10,7 +10,7 @@ from sacora.measure import cal_error_lsb
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "sacora_cal.sv", ROOT / "tests" / "logic" / "sacora_cal_tb.sv"]
 
-STARTUP = 32
+STARTUP = 20
 SKIP = 3
 RAMP_POINTS = 128
 

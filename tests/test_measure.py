@@ -33,6 +33,19 @@ def test_ramp_points():
     assert np.min(np.abs(np.abs(vin) - 0.125)) == pytest.approx(3.90625e-3)
 
 
+def test_ramp_points_offset():
+    vin = ramp_points(128, offset=0.3)
+    assert vin[0] == pytest.approx(-0.5 + 0.3 / 128)
+    assert np.diff(vin) == pytest.approx(np.full(127, 1 / 128))
+    assert ramp_points(128, offset=0.3)[5] < ramp_points(128, offset=0.7)[5]
+
+
+@pytest.mark.parametrize("offset", [-0.1, 1.0, "half", None])
+def test_ramp_points_rejects_bad_offset(offset):
+    with pytest.raises(MeasureError):
+        ramp_points(128, offset=offset)
+
+
 @pytest.mark.parametrize("count", [0, 1, 2.5, "128", True, None])
 def test_ramp_points_rejects_bad_count(count):
     with pytest.raises(MeasureError):
