@@ -61,9 +61,13 @@ $(LAYOUT_DIR)/sacora_mdac1.extracted.spice: $(LAYOUT_DIR)/sacora_mdac1.gds $(LAY
 	$(PYTHON) -m sacora.merge build/extracted/sacora_mdac1.spice $@
 
 # LOGIC
-rtl: build/icarus/sacora_cosim.vvp
+rtl: build/icarus/sacora_cosim.vvp build/icarus/sacora_model_tb.vvp
 
 build/icarus/sacora_cosim.vvp: rtl/sacora_cal.sv benches/sacora_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/icarus/sacora_model_tb.vvp: rtl/sacora_cal.sv $(wildcard model/*.sv) benches/sacora_model_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
