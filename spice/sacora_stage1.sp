@@ -9,15 +9,20 @@ xmdac VDD VSS VINP VINN REFP REFN VCM VCMI OUTP OUTN SUMP SUMN
 + OUTP OUTN VCMFB VCMFB VBN VBN sacora_mdac1
 
 * COMPARATORS
-* The sign of each threshold is set by the order of the reference pins.
-xcmph VDD VSS VINP VINN REFP REFN VCM P1EB P2 P2B QH QHB sacora_cmp
-xcmpl VDD VSS VINP VINN REFN REFP VCM P1EB P2 P2B QL QLB sacora_cmp
+xcmps VDD VSS VINP VINN REFP REFN VCM P1EB P2 P2B QH QHB QL QLB sacora_cmps1
 
 * DECISION
 xdec VDD VSS QH QL FEN FD1 FD0 P2 D1 D0 SP SPB SZ SZB SN SNB sacora_dec
 
 xwires VSS VINP VINN OUTP OUTN sacora_wires1
 .ends sacora_stage1
+
+* COMPARATOR PAIR
+* The sign of each threshold is set by the order of the reference pins.
+.subckt sacora_cmps1 VDD VSS VINP VINN REFP REFN VCM P1EB P2 P2B QH QHB QL QLB
+xcmph VDD VSS VINP VINN REFP REFN VCM P1EB P2 P2B QH QHB sacora_cmp
+xcmpl VDD VSS VINP VINN REFN REFP VCM P1EB P2 P2B QL QLB sacora_cmp
+.ends sacora_cmps1
 
 * ESTIMATED WIRING
 * Ideal capacitors stand for the routes between cells until the stage is drawn. The summing nodes lie

@@ -10,14 +10,19 @@ xmdac VDD VSS VINP VINN REFP REFN VCM VCMI OUTP OUTN SUMP SUMN
 + OUTP OUTN VCMFB VCMFB VBN VBN sacora_mdac2
 
 * COMPARATORS
-xcmph VDD VSS VINP VINN REFP REFN VCM P2EB P1 P1B QH QHB sacora_cmp
-xcmpl VDD VSS VINP VINN REFN REFP VCM P2EB P1 P1B QL QLB sacora_cmp
+xcmps VDD VSS VINP VINN REFP REFN VCM P2EB P1 P1B QH QHB QL QLB sacora_cmps2
 
 * DECISION
 xdec VDD VSS QH QL FEN FD1 FD0 P1 D1 D0 SP SPB SZ SZB SN SNB sacora_dec
 
 xwires VSS OUTP OUTN SUMP SUMN sacora_wires2
 .ends sacora_stage2
+
+* COMPARATOR PAIR
+.subckt sacora_cmps2 VDD VSS VINP VINN REFP REFN VCM P2EB P1 P1B QH QHB QL QLB
+xcmph VDD VSS VINP VINN REFP REFN VCM P2EB P1 P1B QH QHB sacora_cmp
+xcmpl VDD VSS VINP VINN REFN REFP VCM P2EB P1 P1B QL QLB sacora_cmp
+.ends sacora_cmps2
 
 * ESTIMATED WIRING
 .subckt sacora_wires2 VSS OUTP OUTN SUMP SUMN
