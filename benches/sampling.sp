@@ -14,9 +14,12 @@ vsel SEL 0 0
 vselb SELB 0 {vdd}
 
 * INPUT
-* Full-scale triangle, 0.35 to 0.85 V per side at 5 mV/ns, through 50 ohm.
-vinp VINP_S 0 PWL(0 0.6 50n 0.85 150n 0.35 250n 0.85 350n 0.35 400n 0.6)
-vinn VINN_S 0 PWL(0 0.6 50n 0.35 150n 0.85 250n 0.35 350n 0.85 400n 0.6)
+* One full-scale rise and one fall per side at 5 mV/ns through 50 ohm, between 0.35 and 0.85 V. The
+* operating point holds the input at 0.40 V, and 10 ns of falling input lead into the rise, so that
+* 0.36 V on the rise follows a turn as 0.84 V on the fall does. From an input at rest at 0.35 V the delay
+* at 0.36 V came out 2.7 ps longer.
+vinp VINP_S 0 PWL(0 0.40 10n 0.35 110n 0.85 210n 0.35)
+vinn VINN_S 0 PWL(0 0.80 10n 0.85 110n 0.35 210n 0.85)
 rinp VINP_S VINP 50
 rinn VINN_S VINN 50
 
@@ -26,39 +29,15 @@ xmdac VDD 0 VINP VINN REFP REFN VCM VCMI OUTP OUTN SUMP SUMN
 + P1 P1B P1E P2 P2B SEL SELB SEL SELB SEL SELB 0 VBP VBN0 VA0 VBP0
 + OUTP OUTN VCMFB VCMFB VBN VBN sacora_mdac1
 
-.tran 0.02n 400n
-.save v(VINP_S) v(xmdac.bsp) v(VINN_S) v(xmdac.bsn)
-
 * DELAY AT FIVE LEVELS, BOTH SLOPES
-* After 151 ns the input rises through every level once, then falls through every level once.
+* A 1 ns largest step gives the ten delays within 0.2 ps of a 0.02 ns step at tt and ss_cold, while a
+* 2 ns step moved those at 0.36 and 0.84 V by 3 ps. Faster slopes moved the same two by 8 ps (7.8 mV/ns)
+* and 25 ps (10 mV/ns), because 10 mV after a turn the lag has not settled yet.
 .control
-run
-meas tran rise36 trig v(VINP_S) val=0.36 td=151n rise=1 targ v(xmdac.bsp) val=0.36 td=151n rise=1
-meas tran rise48 trig v(VINP_S) val=0.48 td=151n rise=1 targ v(xmdac.bsp) val=0.48 td=151n rise=1
-meas tran rise60 trig v(VINP_S) val=0.60 td=151n rise=1 targ v(xmdac.bsp) val=0.60 td=151n rise=1
-meas tran rise72 trig v(VINP_S) val=0.72 td=151n rise=1 targ v(xmdac.bsp) val=0.72 td=151n rise=1
-meas tran rise84 trig v(VINP_S) val=0.84 td=151n rise=1 targ v(xmdac.bsp) val=0.84 td=151n rise=1
-meas tran fall36 trig v(VINP_S) val=0.36 td=151n fall=1 targ v(xmdac.bsp) val=0.36 td=151n fall=1
-meas tran fall48 trig v(VINP_S) val=0.48 td=151n fall=1 targ v(xmdac.bsp) val=0.48 td=151n fall=1
-meas tran fall60 trig v(VINP_S) val=0.60 td=151n fall=1 targ v(xmdac.bsp) val=0.60 td=151n fall=1
-meas tran fall72 trig v(VINP_S) val=0.72 td=151n fall=1 targ v(xmdac.bsp) val=0.72 td=151n fall=1
-meas tran fall84 trig v(VINP_S) val=0.84 td=151n fall=1 targ v(xmdac.bsp) val=0.84 td=151n fall=1
-let delays = vector(10)
-let delays[0] = rise36
-let delays[1] = rise48
-let delays[2] = rise60
-let delays[3] = rise72
-let delays[4] = rise84
-let delays[5] = fall36
-let delays[6] = fall48
-let delays[7] = fall60
-let delays[8] = fall72
-let delays[9] = fall84
-let tau_min_ns = minimum(delays) * 1e9
-let tau_max_ns = maximum(delays) * 1e9
-let tau_spread_ns = tau_max_ns - tau_min_ns
-print tau_min_ns
-print tau_max_ns
-print tau_spread_ns
+save v(VINP_S) v(xmdac.bsp)
+tran 1n 210n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata sampling.txt v(VINP_S) v(xmdac.bsp)
 .endc
 .end

@@ -20,28 +20,65 @@ Each capacitor has its own switch pair, an sg13_lv NMOS of 26 um at L = 0.3 um a
   and the shorter channel lowers both its resistance and its transit time at low overdrive. The channel
   transit time does not shrink with width, which is why widening alone ran out of effect.
 
-The record holds stage 1's MDAC in its tracking phase with every DAC select off, drives a full-scale
-triangle through 50 ohm per side (0.35 to 0.85 V per side at 5 mV/ns), and measures the delay from the
-source to the bottom plate at 0.36, 0.48, 0.60, 0.72 and 0.84 V, rising and falling. It runs on the
-schematic with ``make sampling`` (``signoff sim signoff/sacora.toml sampling --corner C`` for each corner,
-then the three crossed corners below).
-A run costs about 95 s of CPU at ss_cold.
+The record holds stage 1's MDAC in its tracking phase with every DAC select off and drives each side
+through 50 ohm. The operating point holds the input at 0.40 V per side. The input then falls to 0.35 V in
+10 ns, rises to 0.85 V and falls back, at 5 mV/ns, and the record measures the delay from the source to
+the bottom plate at 0.36, 0.48, 0.60, 0.72 and 0.84 V on the rise and on the fall. The 10 ns of falling
+input before the rise are there because the levels at both ends lie only 2 ns after a turn. From an input
+at rest at 0.35 V, the delay at 0.36 V came out 2.7 ps longer.
+
+``python3 -m sacora.sampling`` prints the ten delays in seconds (``tau_rise_s_0`` to ``tau_rise_s_4`` and
+``tau_fall_s_0`` to ``tau_fall_s_4``, from 0.36 to 0.84 V), then ``tau_min_ns``, ``tau_max_ns`` and
+``tau_spread_ns``. The real-number model takes the ten delays as its tracking-delay table, through
+``sacora.sampling.delays`` on the run folder.
+
+The record simulates 210 ns at a largest step of 1 ns and costs 6 to 8 s of CPU a corner. The earlier
+record ran a 400 ns triangle at a 0.02 ns step, for about 95 s at ss_cold, and read only its last 200 ns.
+We compared the settings at tt and ss_cold against that run (extracted layout):
+
+================================== ============= ==================================================
+Setting                            Time points   Largest change of the ten delays (ps)
+================================== ============= ==================================================
+5 mV/ns, 0.5 ns step               434           0.5
+5 mV/ns, 1 ns step (kept)          224           0.13 at tt, 0.06 at ss_cold
+5 mV/ns, 2 ns step                 119           3.1, at 0.36 V rising and 0.84 V falling
+7.8 mV/ns, 1 ns step               152           8.7, at the same two levels
+10 mV/ns, 1 ns step                124           26.5, at the same two levels
+================================== ============= ==================================================
+
+At the faster slopes the three middle levels stayed within 0.5 ps, but 10 mV after a turn the lag had not
+settled, so the slope stays at 5 mV/ns.
 
 Results
 -------
 
-From the schematic, ``make sampling`` (one run per corner):
+From the extracted layout of the stage-1 MDAC, ``signoff sim signoff/sacora.toml sampling --corner C -j 1``
+for each corner:
 
 ========= ============ ============ =============== ========
 Corner    Least (ns)   Most (ns)    Spread (ns)     Budget
 ========= ============ ============ =============== ========
-tt        0.116        0.149        0.033           met
-ss_cold   0.126        0.217        0.090           met
-ss_hot    0.133        0.194        0.061           met
-ff_hot    0.107        0.130        0.023           met
+tt        0.129        0.158        0.029           met
+ss_cold   0.139        0.232        0.092           met
+ss_hot    0.146        0.208        0.062           met
+ff_hot    0.115        0.138        0.023           met
 ========= ============ ============ =============== ========
 
-Crossed corners, from the schematic, ``signoff sim signoff/sacora.toml sampling --corner C --at ...``:
+The ten delays of the same runs, in ps:
+
+=========== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+Corner      Rising                                  Falling
+----------- --------------------------------------- ---------------------------------------
+..          0.36 V  0.48 V  0.60 V  0.72 V  0.84 V  0.36 V  0.48 V  0.60 V  0.72 V  0.84 V
+=========== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+tt          131.3   155.4   158.3   150.2   134.5   136.8   155.4   158.2   150.0   129.4
+ss_cold     144.6   201.7   231.6   176.8   144.6   150.7   202.7   231.3   176.2   139.2
+ss_hot      173.4   208.0   202.6   179.1   154.9   182.5   208.0   202.1   178.3   146.5
+ff_hot      128.9   138.3   135.0   130.7   126.2   132.9   135.1   131.2   126.2   115.1
+=========== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+
+The crossed corners below were not rerun with this record. They come from the schematic and the earlier
+400 ns record, ``signoff sim signoff/sacora.toml sampling --corner C --at ...``:
 
 =================================== ============ ============ =============== ========
 Corner                              Least (ns)   Most (ns)    Spread (ns)     Budget
@@ -52,13 +89,13 @@ tt, 1.14 V, 105 C (tt, --at)        0.119        0.161        0.042           me
 =================================== ============ ============ =============== ========
 
 The delay still peaks near mid-rail, most at ss_cold, where the sum of the two thresholds comes close to
-the supply. The remaining margin there is 10 %.
+the supply. The remaining margin there is 8 %.
 
 Attempts
 --------
 
-Every sizing below was simulated with the same record at ss_cold, the worst corner. The first three
-kept the PMOS wells on VDD and both devices at L = 0.3 um:
+Every sizing below was simulated on the schematic with the earlier 400 ns record at ss_cold, the worst
+corner. The first three kept the PMOS wells on VDD and both devices at L = 0.3 um:
 
 ================================= ============ ===========================================
 Sizing per capacitor              Spread (ns)  Note
