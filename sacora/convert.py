@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, model, realmodel
+from .blocks import BlockError
 from .waves import WaveError, edge_starts, read_wrdata, sample
 
 PERIOD = 100e-9
@@ -256,7 +257,8 @@ def figures(folder):
     gain1, vdac1, _ = measure.fit_residue(vin, d1, res1)
     gain2, vdac2, _ = measure.fit_residue(res1, d2, res2)
     direct1, direct2 = measure.direct_weights(gain2, vdac1, vdac2)
-    return {
+    ramp = {"vin": vin, "d1": d1, "d2": d2, "res1": res1, "res2": res2}
+    return ramp, {
         "cal_error_lsb": measure.cal_error_lsb(vin, y),
         "weight1_error_pct": measure.weight_error_pct(w1, direct1),
         "weight2_error_pct": measure.weight_error_pct(w2, direct2),
@@ -272,18 +274,36 @@ def figures(folder):
     }
 
 
+def model_match(params, folder, ramp):
+    """The model's stage-2 residue over the ramp on the transistors' decisions, against the transistors'."""
+    found = realmodel.run_match(params, folder / "match", ramp["vin"], ramp["d1"], ramp["d2"])
+    return {
+        "model_match_mv": measure.residue_match_mv(found.res2, ramp["res2"]),
+        "model_match_res1_mv": measure.residue_match_mv(found.res1, ramp["res1"]),
+        "decision_mismatches": measure.decision_mismatches(found.own1, found.own2, ramp["d1"], ramp["d2"]),
+    }
+
+
 def main():
     root, folder = Path.cwd(), Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and cells")
+        # The model's block simulations run first, so that one that fails costs a minute, not the ramp.
+        params, notes, block_seconds = model.convert_parameters(root, folder)
+        print("convert: model parameters ready, " + ", ".join(f"{name} {value:.0f} s"
+                                                              for name, value in block_seconds.items()),
+              file=sys.stderr, flush=True)
         seconds = simulate(root, folder)
-        found = figures(folder)
-    except (BenchError, WaveError, measure.MeasureError, OSError) as error:
+        ramp, found = figures(folder)
+        found.update(model_match(params, folder, ramp))
+    except (BenchError, BlockError, WaveError, measure.MeasureError, model.ModelBenchError, realmodel.ParamError,
+            realmodel.ModelError, OSError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
+    for name, value in {**found, **notes}.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_blocks_s = {sum(block_seconds.values()):.1f}")
     print(f"cpu_s = {seconds:.1f}")
     return 0
 

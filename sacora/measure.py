@@ -120,6 +120,21 @@ def gain_error_pct(gain):
     return 100.0 * (gain / 2.0 - 1.0)
 
 
+# MODEL AGREEMENT
+def residue_match_mv(model, transistor):
+    """Largest difference between two residue records, sample by sample, in mV."""
+    model, transistor = _vectors(model, transistor, names=("model", "transistor"), minimum=1)
+    return float(np.max(np.abs(model - transistor)) * 1e3)
+
+
+def decision_mismatches(own1, own2, d1, d2):
+    """Samples where the model's own decision of either stage differs from the transistors'."""
+    own1, own2, d1, d2 = _vectors(own1, own2, d1, d2, names=("own1", "own2", "d1", "d2"), minimum=1)
+    for vector, name in ((own1, "own1"), (own2, "own2"), (d1, "d1"), (d2, "d2")):
+        _decisions(vector, name)
+    return int(np.count_nonzero((own1 != d1) | (own2 != d2)))
+
+
 # COSIMULATION LOG
 def read_cosim_log(path):
     """Columns of the calibration logic's log as float arrays, keyed by name."""

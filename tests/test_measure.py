@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sacora.measure import (LSB, LSB_BE, MeasureError, cal_error_lsb, direct_weights,
-                            fit_residue, gain_error_pct, ramp_points, read_cosim_log,
+from sacora.measure import (LSB, LSB_BE, MeasureError, cal_error_lsb, decision_mismatches, direct_weights,
+                            fit_residue, gain_error_pct, ramp_points, read_cosim_log, residue_match_mv,
                             weight_error_pct)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -259,3 +259,33 @@ def test_read_cosim_log_truncated_last_line(tmp_path):
     text = SAMPLE_LOG.read_text()
     with pytest.raises(MeasureError, match="columns"):
         read_cosim_log(_write(tmp_path, text[:-20]))
+
+
+# MODEL AGREEMENT
+def test_residue_match_takes_the_largest_difference_of_either_sign():
+    transistor = np.array([0.1, -0.2, 0.3, 0.0])
+    assert residue_match_mv(transistor + [0.0, 0.0, 0.0, -1.2e-3], transistor) == pytest.approx(1.2)
+    assert residue_match_mv(transistor + [0.8e-3, 0.0, 0.0, -0.3e-3], transistor) == pytest.approx(0.8)
+    assert residue_match_mv(transistor + [-0.3e-3, 0.0, 0.0, 0.8e-3], transistor) == pytest.approx(0.8)
+    assert residue_match_mv(transistor, transistor) == 0.0
+
+
+def test_residue_match_rejects_bad_records():
+    with pytest.raises(MeasureError):
+        residue_match_mv([0.1, 0.2], [0.1])
+    with pytest.raises(MeasureError):
+        residue_match_mv([0.1, float("nan")], [0.1, 0.2])
+    with pytest.raises(MeasureError):
+        residue_match_mv("garbled", [0.1])
+
+
+def test_decision_mismatches_counts_either_stage():
+    d1, d2 = [1, 0, -1, 0], [0, 0, 1, -1]
+    assert decision_mismatches(d1, d2, d1, d2) == 0
+    assert decision_mismatches([1, 1, -1, 0], d2, d1, d2) == 1
+    assert decision_mismatches([1, 1, -1, 0], [0, 0, 1, 1], d1, d2) == 2
+    assert decision_mismatches([1, 1, -1, 0], [0, 1, 1, -1], d1, d2) == 1
+    with pytest.raises(MeasureError):
+        decision_mismatches([2, 0, -1, 0], d2, d1, d2)
+    with pytest.raises(MeasureError):
+        decision_mismatches([1, 0], d2, d1, d2)
