@@ -36,7 +36,8 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 
-layout: $(LAYOUT_DIR)/sacora_mdac1.gds $(LAYOUT_DIR)/sacora_mdac1.spice $(LAYOUT_DIR)/sacora_mdac1.extracted.spice
+layout: $(LAYOUT_DIR)/sacora_mdac1.gds $(LAYOUT_DIR)/sacora_mdac1.spice $(LAYOUT_DIR)/sacora_mdac1.extracted.spice \
+        $(LAYOUT_DIR)/sacora_ota1.spice
 
 $(LAYOUT_DIR)/sacora_mdac1.gds: $(wildcard layout/*.tcl) | setup
 	@rm -rf $(LAYOUT_DIR)/magic && mkdir -p $(LAYOUT_DIR)/magic
@@ -52,6 +53,12 @@ $(LAYOUT_DIR)/sacora_mdac1.spice: spice/sacora_mdac1.sp build/xschem/sacora_ota1
 	@mkdir -p $(@D)
 	{ cat spice/sacora_mdac1.sp; for cell in sacora_ota1 sacora_cmfb1; do \
 	    sed -n 's/^\*\*\.subckt /.subckt /p; s/^\*\*\.ends/.ends/p; /^[xX]/p' build/xschem/$$cell.spice; done; } > $@
+
+# OTA1 and CMFB1 alone, for decks that another deck includes, where no copy of the MDAC may appear.
+$(LAYOUT_DIR)/sacora_ota1.spice: build/xschem/sacora_ota1.spice build/xschem/sacora_cmfb1.spice
+	@mkdir -p $(@D)
+	for cell in sacora_ota1 sacora_cmfb1; do \
+	  sed -n 's/^\*\*\.subckt /.subckt /p; s/^\*\*\.ends/.ends/p; /^[xX]/p' build/xschem/$$cell.spice; done > $@
 
 # Magic extracts each finger as a transistor of its own. The benches simulate the extraction with the
 # fingers joined again, as the kit's own LVS extraction gives them, which takes a quarter off convert's CPU
