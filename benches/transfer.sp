@@ -1,4 +1,4 @@
-* Stage transfer: both stages at eight DC inputs with forced decisions
+* Stage transfer: both stages at six DC inputs with forced decisions
 
 .include ../spice/sacora_stage1.sp
 .include ../spice/sacora_stage2.sp
@@ -16,9 +16,9 @@ xclk VDD 0 CLK P1 P1B P1E P1EB P2 P2B P2E P2EB BCLK sacora_clkgen
 * INPUT
 * One differential level a cycle, changed 1 ns into phase 1 (V). sacora/transfer.py holds the same points
 * with their decisions and checks each one it reads.
-* -0.475 0.225 -0.1 -0.15 0.025 0.475 -0.25 0.2
+* -0.475 0.225 -0.1 -0.15 0.025 0.475
 vdiff DIFF 0 PWL(0 -0.475 101n -0.475 101.5n 0.225 201n 0.225 201.5n -0.1 301n -0.1 301.5n -0.15
-+ 401n -0.15 401.5n 0.025 501n 0.025 501.5n 0.475 601n 0.475 601.5n -0.25 701n -0.25 701.5n 0.2)
++ 401n -0.15 401.5n 0.025 501n 0.025 501.5n 0.475)
 binp VINP_S 0 V = 0.6 + v(DIFF) / 2
 binn VINN_S 0 V = 0.6 - v(DIFF) / 2
 rinp VINP_S VINP 50
@@ -28,12 +28,11 @@ rinn VINN_S VINN 50
 * Thermometer bits, FD1 FD0 = 11 for +1, 01 for 0 and 00 for -1. Stage 1 uses its decision while P2 is
 * high, so its bits change 25 ns into phase 1. Stage 2 uses its decision while P1 is high, a half cycle
 * later, so its bits change 25 ns into phase 2.
-* D1: -1 +1 0 -1 0 +1 -1 0
-* D2: -1 -1 0 0 +1 +1 0 +1
-vf1d1 F1D_1 0 PWL(0 0 125n 0 125.2n {vdd} 225n {vdd} 225.2n 0 525n 0 525.2n {vdd} 625n {vdd} 625.2n 0)
-vf1d0 F1D_0 0 PWL(0 0 125n 0 125.2n {vdd} 325n {vdd} 325.2n 0 425n 0 425.2n {vdd} 625n {vdd} 625.2n 0
-+ 725n 0 725.2n {vdd})
-vf2d1 F2D_1 0 PWL(0 0 475n 0 475.2n {vdd} 675n {vdd} 675.2n 0 775n 0 775.2n {vdd})
+* D1: -1 +1 0 -1 0 +1
+* D2: -1 -1 0 0 +1 +1
+vf1d1 F1D_1 0 PWL(0 0 125n 0 125.2n {vdd} 225n {vdd} 225.2n 0 525n 0 525.2n {vdd})
+vf1d0 F1D_0 0 PWL(0 0 125n 0 125.2n {vdd} 325n {vdd} 325.2n 0 425n 0 425.2n {vdd})
+vf2d1 F2D_1 0 PWL(0 0 475n 0 475.2n {vdd})
 vf2d0 F2D_0 0 PWL(0 0 275n 0 275.2n {vdd})
 
 * CIRCUIT
@@ -62,10 +61,10 @@ lout2 xs2.vcmfb QOUT2 10k
 lsum2p xs2.sump VCMI 10k
 lsum2n xs2.sumn VCMI 10k
 
-* The eighth point's stage-2 residue is held when BCLK falls near 850 ns. A largest step of 2 ns took
+* The sixth point's stage-2 residue is held when BCLK falls near 650 ns. A largest step of 2 ns took
 * 18 % fewer time points than 1 ns at tt and moved neither gain by more than 2e-5; 5 ns moved stage 2's
 * gain by 4e-4.
-.tran 1n 860n 0 2n
+.tran 1n 660n 0 2n
 .save v(VINP) v(VINN) v(RES1P) v(RES1N) v(RESP) v(RESN) v(P1E) v(P2E) v(BCLK)
 + v(D1_1) v(D1_0) v(D2_1) v(D2_0)
 

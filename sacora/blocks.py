@@ -1,5 +1,6 @@
 """Block decks run from a command bench with the corner's models and cells."""
 
+import os
 import re
 import resource
 import subprocess
@@ -19,8 +20,8 @@ class BlockError(RuntimeError):
 def deck_text(deck, header, netlist, vdd):
     """A runnable copy of a bench deck: the corner's header and cells first, its own includes made absolute.
 
-    signoff does the same for a deck bench. The deck's own .param vdd is overridden by the corner's,
-    set again at the end as signoff does.
+    signoff does the same for a deck bench. The corner's supply is set again at the end, as signoff does,
+    so that it overrides a .param vdd of the deck's own.
     """
     deck = Path(deck).resolve()
     if not deck.is_file():
@@ -28,7 +29,9 @@ def deck_text(deck, header, netlist, vdd):
     lines = deck.read_text().splitlines()
     if not lines:
         raise BlockError(f"{deck} is empty")
-    out = [f"* {deck.stem}, run from a command bench", f".include {header}", f".include {netlist}"]
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    out = [f"* {deck.stem}, run from a command bench", f".include {header}", f".include {netlist}",
+           "* Kit cells used above the leaf cells, which signoff adds to a deck bench", f".include {cells}"]
     for line in lines[1:]:
         if line.strip().lower() == ".end":
             continue

@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -22,8 +23,8 @@ AVERAGE = 6
 SEED = 1
 
 # Decks of the convert bench's model and of the model bench, in the order they run
-CONVERT_BLOCKS = ("transfer", "ota_curve", "loopgain")
-MODEL_BLOCKS = ("transfer", "ota_curve", "loopgain", "noise", "comparators", "sampling")
+CONVERT_BLOCKS = ("transfer", "ota_curve", "noise")
+MODEL_BLOCKS = ("transfer", "ota_curve", "noise", "comparators", "sampling")
 
 
 class ModelBenchError(RuntimeError):
@@ -103,7 +104,7 @@ def phase_lengths(folder):
 
 
 def stage_parameters(folders):
-    """Gain, DAC step, offset, curve and settling of both stages from transfer, opamp curve and loop gain."""
+    """Gain, DAC step, offset, curve and settling of both stages from transfer, opamp curve and loops."""
     vin, d1, res1, d2, res2 = transfer.read_points(folders["transfer"])
     vid, *outputs = ota_curve.read_curve(folders["ota_curve"])
     lengths = phase_lengths(folders["transfer"])
@@ -111,9 +112,9 @@ def stage_parameters(folders):
     for stage, (stage_in, decisions, residue) in ((1, (vin, d1, res1)), (2, (res1, d2, res2))):
         curve = ota_curve.fit_curve(vid, outputs[stage - 1])
         loop = f"stage{stage}"
-        scale = feedback_scale(folders["loopgain"], loop, (curve.c1, curve.c2, curve.c3))
+        scale = feedback_scale(folders["noise"], loop, (curve.c1, curve.c2, curve.c3))
         fit = stage_fit(stage_in, decisions, residue, (curve.c1, curve.c2, curve.c3), scale)
-        tau = settling_time_constant(folders["loopgain"], loop)
+        tau = settling_time_constant(folders["noise"], loop)
         # The transfer was read at the real phase length, so the static figures are the read ones less the
         # share of the step still missing there.
         settled = 1.0 - math.exp(-lengths[stage - 1] / tau)
@@ -185,6 +186,7 @@ def spectrum_figures(codes):
 
 def main():
     root, folder = Path.cwd(), Path(os.environ.get("SIGNOFF_DIR", "."))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         path, found, notes, seconds = model_parameters(root, folder)
         record = realmodel.run_sine(path, folder / "sine", avg=AVERAGE, seed=SEED, noise=True)
@@ -204,7 +206,8 @@ def main():
         print(f"{name} = {value:.6g}")
     for name, value in seconds.items():
         print(f"cpu_{name}_s = {value:.1f}")
-    print(f"cpu_s = {sum(seconds.values()):.1f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Static transfer of both stages from eight DC inputs with forced decisions."""
+"""Static transfer of both stages from six DC inputs with forced decisions."""
 
 import os
 import sys
@@ -17,8 +17,6 @@ POINTS = (
     (-0.15, -1, 0),
     (0.025, 0, 1),
     (0.475, 1, 1),
-    (-0.25, -1, 0),
-    (0.2, 0, 1),
 )
 PERIOD = 100e-9
 EDGE_START = 0.05
@@ -63,7 +61,7 @@ def _one_each(instants, within, name):
 
 
 def read_points(folder):
-    """Input, decisions and held residues of the eight points, as arrays vin, d1, res1, d2, res2."""
+    """Input, decisions and held residues of the six points, as arrays vin, d1, res1, d2, res2."""
     waves = read_wrdata(Path(folder) / WAVES)
     missing = [name for name in ("time",) + COLUMNS if name not in waves]
     if missing:

@@ -36,7 +36,7 @@ def _residue(levels, start):
     return np.array(times) * NS, np.array(values)
 
 
-def _waves(levels=None, d1=None, d2=None, stop=860.0):
+def _waves(levels=None, d1=None, d2=None, stop=100.0 * len(POINTS) + 60.0):
     levels = np.array([point[0] for point in POINTS]) if levels is None else np.asarray(levels)
     d1 = np.array([point[1] for point in POINTS]) if d1 is None else np.asarray(d1)
     d2 = np.array([point[2] for point in POINTS]) if d2 is None else np.asarray(d2)
@@ -46,11 +46,12 @@ def _waves(levels=None, d1=None, d2=None, stop=860.0):
     res2 = gain2 * res1 - vdac2 * d2 + offset2
 
     # Stage 1 samples near 100k + 50 ns, stage 2 holds res1 near 100k + 100 ns and the load res2 50 ns on
-    falls = [(100 * k + 50, 0.0) for k in range(9)]
-    rises = [(100 * k + 2, SUPPLY) for k in range(1, 9)]
+    falls = [(100 * k + 50, 0.0) for k in range(len(POINTS) + 1)]
+    rises = [(100 * k + 2, SUPPLY) for k in range(1, len(POINTS) + 1)]
     p1e = _pwl(sorted(falls + rises), SUPPLY)
     bclk = _pwl(sorted([(at + 0.05, 0.0) for at, _ in falls] + rises), SUPPLY)
-    p2e = _pwl(sorted([(100 * k + 52, SUPPLY) for k in range(9)] + [(100 * k + 100, 0.0) for k in range(8)]), 0.0)
+    p2e = _pwl(sorted([(100 * k + 52, SUPPLY) for k in range(len(POINTS) + 1)]
+                      + [(100 * k + 100, 0.0) for k in range(len(POINTS))]), 0.0)
     diff = _pwl([(100 * k + 1, level) for k, level in enumerate(levels) if k], levels[0], edge=0.5)
     signals = {
         "v(p1e)": p1e, "v(p2e)": p2e, "v(bclk)": bclk,
@@ -104,7 +105,7 @@ def test_prints_every_figure(tmp_path, capsys):
     assert float(printed["s1_fit_residual_uv"]) < 1e-3
 
 
-@pytest.mark.parametrize("index, wrong", [(2, 1), (6, 0)])
+@pytest.mark.parametrize("index, wrong", [(2, 1), (5, 0)])
 def test_a_stage_one_decision_other_than_forced_fails(tmp_path, index, wrong):
     d1 = np.array([point[1] for point in POINTS])
     d1[index] = wrong
@@ -123,21 +124,21 @@ def test_a_stage_two_decision_other_than_forced_fails(tmp_path):
 
 def test_inputs_in_another_order_fail(tmp_path):
     levels = np.array([point[0] for point in POINTS])
-    levels[[1, 7]] = levels[[7, 1]]
+    levels[[1, 5]] = levels[[5, 1]]
     time, columns, _ = _waves(levels=levels)
     with pytest.raises(TransferError, match="point 2"):
         read_points(_write(tmp_path, time, columns))
 
 
 def test_a_short_run_fails(tmp_path):
-    time, columns, _ = _waves(stop=830.0)
+    time, columns, _ = _waves(stop=100.0 * len(POINTS) + 30.0)
     with pytest.raises(TransferError, match="BCLK"):
         read_points(_write(tmp_path, time, columns))
 
 
 def test_a_missing_cycle_fails(tmp_path):
-    time, columns, _ = _waves(stop=760.0)
-    with pytest.raises(TransferError, match="P2E falls 7 times"):
+    time, columns, _ = _waves(stop=100.0 * len(POINTS) - 40.0)
+    with pytest.raises(TransferError, match=f"P2E falls {len(POINTS) - 1} times"):
         read_points(_write(tmp_path, time, columns))
 
 
