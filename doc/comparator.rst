@@ -176,7 +176,7 @@ Measurements
 ------------
 
 ``benches/threshold.sp`` runs the four comparators of both stages as they are wired and clocked
-in the stages. Each decides 0 V first, which lies 125 mV on a known side of its threshold, and
+in the stages, with the supplies, clocks and search input of ``benches/search.sp``. Each decides 0 V first, which lies 125 mV on a known side of its threshold, and
 then searches its trip point from the nominal threshold in five decisions, with steps of 24 mV
 halving to 3 mV. That covers +-45 mV and brackets the trip point to 3 mV. The search input moves
 as LATCH falls and the comparator starts to track, and every decision is read 49 ns after its
@@ -184,6 +184,13 @@ LATCH edge, just before the comparator's amplify phase ends. P2 first rises at 5
 operating point holds all four comparators in their tracking phase with no latch to resolve,
 and stage 2's first edge at 5 ns decides on a full sample. Stage 1 first decides at 55 ns. The
 run ends at 605 ns.
+
+The model's comparator deck, ``benches/comparators.sp``, uses the same search on the comparator pairs
+that the stages instantiate (``sacora_cmps1`` and ``sacora_cmps2``), with nominal devices and two instances
+of each pair, because the two comparators of a pair share their input. A pair wired with the wrong
+reference order therefore shows up as a moved trip point. It integrates with gear, because trapezoidal
+integration stopped on "timestep too small" at refp at tt with one comparator so wired.
+``python3 -m sacora.thresholds`` prints its four trip points.
 
 ``python3 -m sacora.comparator`` prints the trip points, the number of wrong 0 V decisions
 (``check_errors``), the slowest LATCH-to-output delay over the decisions that flip a latch

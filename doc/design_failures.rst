@@ -372,3 +372,98 @@ One micrometre more width moved stage 1 by -13 mV and stage 2 by -11 mV at ff_ho
 wider than the exact ratio to M4, and the startup runs at the four corners (``signoff sim`` at tt, ss_cold,
 ss_hot and ff_hot) give stage 1 between -5.5 and +5.8 mV and stage 2 between -4.3 and +2.3 mV, settled within
 1300 to 1500 ns.
+
+Bench track-and-hold stopped convert off the CI ramp
+----------------------------------------------------
+
+On an input sequence other than the CI ramp, convert stopped at 19.8 us with "Timestep too small" at the
+bench's track-and-hold, an ideal ngspice switch with no hysteresis that opened where BCLK fell through 95 %
+of the supply. Whether a corner got its figures depended on where the ramp's points fell. The switch is now a
+conductance of 0.1 S that turns off smoothly, as tanh of the clock's distance from the same level over 0.5 %
+of the supply, so the instant at which it holds stays where it was. With it, convert at tt on a ramp moved
+to 0.3 of a step (``SACORA_RAMP_OFFSET=0.3 signoff sim signoff/sacora.toml convert --corner tt``) ran to the
+end, with a calibrated error of 0.051 LSB and weight errors of 0.029 % and 0.020 %.
+
+Whole convert runs at every corner (``signoff sim``, with the new track-and-hold and the 20-cycle start-up
+wait of the next note) against the clean-clone run of b2be57b, which had the ideal switch:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure, ideal switch / smooth
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - cal_error_lsb
+     - 0.048 / 0.054
+     - 0.055 / 0.055
+     - 0.071 / 0.071
+     - 0.049 / 0.062
+   * - weight1_error_pct
+     - 0.045 / 0.030
+     - 0.052 / 0.051
+     - 0.054 / 0.054
+     - 0.024 / 0.009
+   * - weight2_error_pct
+     - 0.052 / 0.021
+     - 0.045 / 0.045
+     - 0.032 / 0.032
+     - 0.027 / 0.004
+   * - gain1_error_pct, gain2_error_pct
+     - same
+     - same
+     - same
+     - same
+
+The figures are the same at ss_cold and ss_hot and differ at tt and ff_hot, so we looked for the cause.
+Runs with the smooth track-and-hold and the old 32-cycle wait gave the same weights as the table's right
+column at tt and ff_hot, and 0.054 and 0.061 LSB, so the track-and-hold moved the figures and the shorter
+wait moved only ff_hot's calibrated error, by 0.001 LSB. A 36-cycle copy of the tt deck, run once with each track-and-hold and saving the held node, showed why.
+The residue at stage 2's output was the same in both runs to 0.2 uV. Both held it about 120 uV from its value
+at the crossing, because the simulator steps across the start of BCLK's edge in 38 ps while the edge kicks
+the residue, and the two held values differed by 11 uV. In the calibration step that forces D2 to +1 the
+residue lies within 12 uV of a back-end code boundary, so the ideal switch gave code 414 and the smooth one
+413. W2 moved from 1633.5 to 1634.0 (the direct weight is 1634.3), and the other figures followed. The
+difference is below the deck's own resolution at the clock edge, and every row keeps its margin, so the
+smooth track-and-hold was kept.
+
+Start-up bench with trapezoidal integration
+-------------------------------------------
+
+To take CPU time back for the model, the start-up bench was run with trapezoidal integration and KLU in
+place of gear, at the same 2 ns largest step. It needed a third less CPU time (120 to 127 s a corner instead
+of 167 to 183 s) and gave the same settle_ns at the four corners, and it ran to the end at the three crossed
+corners. It did not give the same settled common mode: stage 2 sat 0.5 mV higher at tt, 3.6 mV higher at
+ss_cold (0.5921 V against 0.5957 V, so settle_stage2_ns went from 1350.6 to 1250.5 ns) and 3.1 mV higher at
+ff, 1.14 V, 105 C than with gear. A setting that moves a figure is not kept, so the bench still integrates
+with gear. KLU alone saved 3 % and was not kept either. The 32-cycle start-up wait of the calibration logic
+was shortened to 20 cycles instead, the specification's start-up limit of 2000 ns at 10 MHz, which takes
+12 cycles off every convert run.
+
+Stage-2 summing nodes at the transfer deck's operating point
+------------------------------------------------------------
+
+The stage transfer starts from an operating point in stage 1's sampling phase, where stage 2 amplifies and
+its summing nodes hold charge only. Left to their leakage they sat at 0.79 V at tt, stage 2's output common
+mode started at 0.73 V, and the first stage-2 residue came out 12 mV off while the CMFB recovered, which gave
+a stage-2 gain of 1.987. The deck now holds each summing node at VCMI through 10 kH, as each sampling phase
+does, and the gain is 1.9949, within 0.01 % of the gain fitted over convert's ramp.
+
+Comparator deck with a miswired comparator
+------------------------------------------
+
+The model's comparator deck first used trapezoidal integration, as the threshold bench does. With one
+stage-2 comparator wired with the other's reference order, it stopped at tt on "timestep too small" at refp,
+so the fault would have crashed rather than moved the SNDR. The deck integrates with gear, which costs about
+a fifth more time steps and moved some trip points by one 3 mV search step.
+
+Model bench over its CPU budget at ss_hot
+-----------------------------------------
+
+The first model bench took its loops from the loop-gain deck, whose eight analyses each find the operating
+point again. At ss_hot each took seconds with gmin stepping, 33 s in all, and the bench used 125 s against 2
+CPU-minutes. The model now takes the differential loops and the noise from one deck (``benches/noise.sp``)
+with four analyses, and the stage transfer has six points instead of eight (each decision still twice per
+stage). The model bench took 86 to 94 s a corner, and convert's block simulations 69 s at tt.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it, working concrete cases through it by
 calculation. A second reading of the plan and the specification raised two more cases (9 and 10). After the
 first whole-circuit runs the plan gained its CPU budget, the sampling instants and the layout, and a further
-reading of the plan and of the landed project raised cases 11 to 16. Every case below held for the plan or
-the project as it stood. The table gives the failing case, its severity, the fix, and the run that covers it.
+reading of the plan and of the landed project raised cases 11 to 16. Before the model was built, a reading
+of its plan raised cases 17 to 21. Every case below held for the plan or the project as it stood. The table gives the failing case, its severity, the fix, and the run that covers it.
 A run named as pending is listed in ``signoff/pending`` and has not been made yet.
 
 .. list-table::
@@ -29,8 +29,8 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
        figure sees, because the ramp holds each sample still.
      - high
      - Switch width set by a 0.1 ns budget on the variation of the tracking delay over the input range.
-     - ``make sampling`` records the delay at five levels on both slopes at every corner
-       (``doc/sampling.rst``). The model that applies it is pending.
+     - ``sampling`` gives the delay at five levels on both slopes at every corner (``doc/sampling.rst``),
+       and the model bench applies it to the sine near Nyquist (sndr at every corner, ``doc/model.rst``).
    * - 3
      - At ss_cold both devices of a mid-rail complementary switch are near threshold, so a short-channel
        Cf switch puts a pole near 94 MHz into the loop.
@@ -55,7 +55,8 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - A model that decides on its own differs from the transistors by a whole DAC step near a threshold.
      - high
      - The model takes the transistors' decisions. Ramp points sit at half-step offsets.
-     - ``convert`` ramp at Vin = -0.5 V + (i + 0.5) x 7.8125 mV. model_match is pending with the model.
+     - ``convert`` ramp at Vin = -0.5 V + (i + 0.5) x 7.8125 mV, model_match_mv and decision_mismatches at
+       every corner, and the residue-match tests in ``tests/test_measure.py``.
    * - 7
      - model_match was locked under a bench that did not print it, and a second transistor ramp would break
        the CPU budget.
@@ -66,7 +67,8 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - 1 to 2 ns of tracking lag near Nyquist takes 16 to 31 mV of the redundancy, against 20 mV planned.
      - medium
      - The redundancy budget gives 30 mV to aperture.
-     - ``threshold`` for the static part. The aperture part waits for the model.
+     - ``threshold`` for the static part. The model gives its comparators the same tracking delay as the
+       MDAC, so it does not show the aperture part.
    * - 9
      - If the logic captured D1, D2 and B on one clock edge, a clock tree slower than the stage bits would pair
        a new D2 with the previous sample's B, an error of W2 (128 LSB).
@@ -134,3 +136,41 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - Convert starts from a power-up that it makes itself, and every bench with an operating point is
        refused when its log shows the transient fallback.
      - ``convert`` at every corner, and ``sacora.oplog`` after every deck with an operating point.
+   * - 17
+     - A model built from opamp gain, bandwidth and nominal capacitor ratios alone is 7.8 mV (tt) to 10.9 mV
+       (ss_hot) from the transistors at the end of the ramp, because the stages' measured gain errors are
+       four to six times what the loop gain predicts.
+     - high
+     - Each stage's gain, DAC step and offset come from a six-point transfer of both stages on transistors
+       with their real clocks, load and phase length, read where the next stage holds the residue. The
+       opamp's curve gives only the shape over the swing.
+     - ``convert`` (model_match_mv) at every corner.
+   * - 18
+     - Halving a device of OTA2 moves no row: the margin stays above 60 degrees and calibration absorbs the
+       rest, while the fault's rerun still costs the model bench at four corners.
+     - medium
+     - The model-moving fault is a stage-2 comparator wired with the other comparator's reference order,
+       which neither calibration nor redundancy absorbs and which the comparator deck sees.
+     - The faults check of ``signoff/sacora.toml`` (cmp2_reference_swapped, fails the sndr row).
+   * - 19
+     - Once the model is built the whole run needs about 169 CPU-minutes against 150.
+     - high
+     - Each new run is measured before it is merged: the model bench at most 2 CPU-minutes a corner,
+       convert's block simulations at most 1.5. The stage transfer has six points, the sampling deck
+       simulates only the window it reads, and the model's loops and noise share one deck with one
+       operating point per analysis. convert's start-up wait fell from 32 to 20 cycles.
+     - The README's CPU table, from the whole run of ``.ci/run``.
+   * - 20
+     - The amplify phase's noise referred to the stage input but added at the residue shrinks by G^2 = 4,
+       so the bench would print 59.3 dB at ss_hot where the terms give 58.2 dB.
+     - high
+     - The noise deck integrates each stage's noise at its output, and the model adds it at the residue.
+     - ``model`` (sndr at every corner), and the model test that puts in a known amplify noise and finds it
+       in the SNR at the size that the equations give, in ``tests/test_model.py``.
+   * - 21
+     - A block simulation that fails inside convert after the 23 CPU-minute ramp voids cal_error and both
+       weight rows at that corner.
+     - high
+     - Every block deck was proven alone with ``signoff sim`` at all four corners, and convert runs its
+       block simulations before the ramp and stops at once when one fails.
+     - ``convert`` and ``model`` at every corner.

@@ -333,9 +333,41 @@ fixed crossover Cc goes as beta·gm, so it falls as 1/(beta^2·gm). Reaching
 that is about four times the first-stage current, which the bias copies and the
 tail's 0.25 V of headroom do not allow with this input pair.
 
-These estimates were made before M2 grew to four times its area, which moved its share, and were not
-repeated. The model bench is to take the opamp's ``.noise`` at each corner for the SNDR row; until it exists
-the row stands in ``signoff/pending`` with these figures.
+These estimates were made on the schematic before M2 grew to four times its area. The model now takes
+each stage's amplify-phase noise from ``benches/noise.sp`` at its corner, with stage 1 extracted and every
+probe of the loop-gain cut closed, integrated from 1 kHz to 10 GHz at the stage output. From
+``signoff sim signoff/sacora.toml noise --corner C`` at each corner (estimates):
+
+.. list-table:: Amplify-phase noise at the stage output, and referred to the stage input (/4)
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1 (V^2)
+     - Stage 1, input (V^2)
+     - Stage 2 (V^2)
+     - Stage 2, input (V^2)
+   * - tt
+     - 9.20e-8
+     - 2.30e-8
+     - 1.95e-7
+     - 4.86e-8
+   * - ss_cold
+     - 7.41e-8
+     - 1.85e-8
+     - 1.66e-7
+     - 4.16e-8
+   * - ss_hot
+     - 1.09e-7
+     - 2.72e-8
+     - 2.35e-7
+     - 5.89e-8
+   * - ff_hot
+     - 1.31e-7
+     - 3.27e-8
+     - 2.78e-7
+     - 6.95e-8
+
+Stage 1 is still two to three times the budget, and the SNDR row is met with it (``doc/model.rst``).
 
 Offset
 ------

@@ -11,7 +11,7 @@ import numpy as np
 from . import noise, ota_curve, realmodel, sampling, spectrum, stability, thresholds, transfer
 from .blocks import BlockError, run_deck
 from .measure import MeasureError
-from .waves import WaveError
+from .waves import WaveError, edge_starts, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 # Cs + Cf per side: eight 125 fF units in stage 1, four in stage 2
@@ -90,9 +90,9 @@ def phase_lengths(folder):
     It bounds the amplify phase from above by the non-overlap gap and the early phase's lead, a few ns,
     which moves the settling term by far less than a microvolt.
     """
-    waves = transfer.read_wrdata(Path(folder) / transfer.WAVES)
+    waves = read_wrdata(Path(folder) / transfer.WAVES)
     time = waves["time"]
-    instants = [transfer.edge_starts(time, waves[name], "fall", transfer.EDGE_START)
+    instants = [edge_starts(time, waves[name], "fall", transfer.EDGE_START)
                 for name in ("v(p1e)", "v(p2e)", "v(bclk)")]
     lengths = []
     for early, late in zip(instants, instants[1:]):

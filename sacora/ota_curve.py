@@ -1,13 +1,13 @@
 """Opamp input against differential output level, as a cubic for the stage model."""
 
 import math
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
+from . import post
 from .waves import WaveError, read_wrdata
 
 SPAN = 0.5
@@ -96,20 +96,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    try:
-        if len(argv) > 1:
-            raise CurveError("takes one folder at most")
-        if not folder:
-            raise CurveError("give the run folder or set SIGNOFF_DIR")
-        found = figures(folder)
-    except (CurveError, WaveError) as error:
-        print(f"ota_curve: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("ota_curve", figures, (CurveError, WaveError), argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Static transfer of both stages from six DC inputs with forced decisions."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, post
 from .waves import WaveError, edge_starts, read_wrdata, sample
 
 # Differential input, stage-1 decision and stage-2 decision of each point, in the order of benches/transfer.sp
@@ -130,20 +129,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    try:
-        if len(argv) > 1:
-            raise TransferError("takes one folder at most")
-        if not folder:
-            raise TransferError("give the run folder or set SIGNOFF_DIR")
-        found = figures(folder)
-    except (TransferError, WaveError, measure.MeasureError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("transfer", figures, (TransferError, WaveError, measure.MeasureError), argv)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,120 @@
+Real-number model
+=================
+
+The model describes both stages and the back-end quantizer in real-number SystemVerilog
+(``model/sacora_stage_model.sv`` for one stage, ``model/sacora_model.sv`` for the chain). It drives
+``rtl/sacora_cal.sv`` as it is, so the model bench calibrates the model with the same logic that
+calibrates the transistors in convert. Its parameters come from block simulations on transistors at the
+corner being judged, with stage 1 simulated from its extracted layout, and nothing is carried from one
+corner or bench to another.
+
+Equations
+---------
+
+Each stage samples, decides and amplifies as the front end does. Stage 1 takes the input as CLK falls,
+stage 2 takes stage 1's residue as CLK rises, and the back end takes stage 2's residue as CLK falls
+again, so D1 leads B by one cycle and D2 by half a cycle.
+
+The sample of stage 1 is
+
+.. math::
+
+   v_s = v_{inp}(t_s - \tau(v_{inp})) - v_{inn}(t_s - \tau(v_{inn})) + n_s
+
+where tau(v) is the tracking delay of the stage-1 sampling network at the level of each input pin, taken
+from the rising or the falling column of its table by the sign of that pin's slope, and n_s is the sampled
+kT/C noise with variance 2kT/(Cs + Cf). The value a delay earlier is taken from the input's level and slope
+at the sampling instant. Stage 2 samples stage 1's held residue plus its own kT/C noise, with no delay.
+With CALHOLD high, stage 1 samples zero.
+
+The comparators see the sample without its noise. The decision is +1 above vth_high, -1 below vth_low and
+0 between, unless the logic forces it. The static residue r_s then solves
+
+.. math::
+
+   r_s + c_2 r_s^2 + c_3 r_s^3 = G (v_s + v_{os}) - D V_{dac}
+
+and the residue at the instant where the next stage holds it is
+
+.. math::
+
+   r = r_s (1 - e^{-t_a/\tau_{cl}}) + n_a
+
+where n_a is the amplify phase's noise, integrated by ``.noise`` at the stage's differential output and
+added there, not at the input (the review's case 17). The back end gives
+B = floor(r2 * 4096 / 1.25 V + 2048), clipped to 0 and 4095.
+
+Noise is drawn from seeded generators (seed 1 for stage 1, another stream for stage 2), so every run
+repeats. Every noise figure is an estimate: ngspice has no periodic noise analysis, and the amplify phase's
+noise is that of a static circuit in the amplify configuration.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Source
+   * - G, V_dac, v_os of each stage
+     - ``benches/transfer.sp``: stage 1 (extracted), stage 2, the stage-3 load and the clock generator
+       at six DC inputs with forced decisions, each residue read where the next stage or the back end
+       holds it. A least-squares fit of the six points, after the curve term below is moved to the left.
+   * - c2, c3
+     - ``benches/ota_curve.sp``: each opamp's input against output level, fitted as
+       c1 vod + c2 vod^2 + c3 vod^3 over +-0.5 V. The stage's terms are the opamp's c2 and c3 over the
+       feedback factor, which is the loop's low-frequency gain (``benches/noise.sp``) times c1.
+   * - tau_cl, t_a
+     - tau_cl = 1/(2 pi f_c) from the crossover of the differential loop (``benches/noise.sp``, cut as in
+       the loop-gain deck). t_a is the time from the stage's sampling instant to the instant the next
+       stage holds its residue in the transfer run. The transfer was read at the real phase length, so G
+       and V_dac are divided by (1 - exp(-t_a/tau_cl)), which moves them by less than 1e-6.
+   * - noise of each amplify phase
+     - ``benches/noise.sp``: ``.noise`` at each stage's differential output from 1 kHz to 10 GHz.
+   * - Cs + Cf per side
+     - 1 pF (stage 1) and 0.5 pF (stage 2), the drawn unit capacitors.
+   * - vth_high, vth_low
+     - ``benches/comparators.sp``: the comparator pairs of both stages as each stage wires them, found by
+       the threshold bench's successive search to about 3 mV.
+   * - tau(v)
+     - ``benches/sampling.sp``: stage 1's sampling network with its switches and the 50 ohm source at
+       0.36, 0.48, 0.60, 0.72 and 0.84 V on both slopes.
+
+Each deck is a bench of its own in ``signoff/sacora.toml`` and was run alone with ``signoff sim`` at all
+four corners before the benches used it. The model bench (``sacora/model.py``) runs them in its run
+folder, writes the parameters to ``model.params`` there and stops with an error when a deck fails.
+
+Before the bench was built we tried the equations on the residues of the convert run at tt (commit
+5691d9c, ``signoff sim signoff/sacora.toml convert --corner tt``). A straight line per decision left at
+most 21 uV (stage 1) and 42 uV (stage 2) between the fit and the 128 residues, and a cubic term brought
+both under 7 uV, so three parameters and a small curve describe each stage.
+
+Model bench
+-----------
+
+The model bench calibrates at avg = 6 with the model's noise on and then converts a coherent sine of 2039
+cycles in 4096 samples (4.978 MHz at 10 MS/s) at -0.5 dBFS. It prints sndr_db from the 10-bit DOUT, with
+snr_db, sfdr_db and enob, the weights and every parameter. The spectrum leaves out DC, and snr_db leaves
+out the harmonics 2 to 9 folded into the first Nyquist zone.
+
+convert runs the stage transfer, the opamp curve and the noise deck (for the loops) at its corner before
+the transistor ramp. After the ramp the model, with its noise off, comparators at +-Vref/4 and no tracking
+delay (each ramp point is held still), converts the same 128 inputs with its MDACs taking the transistors'
+D1 and D2 of each sample. model_match_mv is the largest difference between the model's and the
+transistors' stage-2 residue, and decision_mismatches counts the samples where the model's own comparators
+would have decided otherwise.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Planted fault
+-------------
+
+``tests/faults/cmp2_reference_swapped.patch`` wires stage 2's low comparator with the high comparator's
+reference order. The comparator deck then finds both stage-2 trip points near +125 mV, and the model
+converts the sine at 36.7 dB SNDR at tt (``signoff sim signoff/sacora.toml model --corner tt`` on a patched
+copy), against the 57 dB of the specification. signoff's fault check reruns the sndr row with the patch at
+every corner.
