@@ -379,10 +379,12 @@ Bench track-and-hold stopped convert off the CI ramp
 On an input sequence other than the CI ramp, convert stopped at 19.8 us with "Timestep too small" at the
 bench's track-and-hold, an ideal ngspice switch with no hysteresis that opened where BCLK fell through 95 %
 of the supply. Whether a corner got its figures depended on where the ramp's points fell. The switch is now a
-conductance of 0.1 S that turns off smoothly, as tanh of the clock's distance from the same level over 0.5 %
+conductance of 0.1 S that turns off smoothly, as tanh of the clock's distance from the same level, within 1 %
 of the supply, so the instant at which it holds stays where it was. With it, convert at tt on a ramp moved
 to 0.3 of a step (``SACORA_RAMP_OFFSET=0.3 signoff sim signoff/sacora.toml convert --corner tt``) ran to the
-end, with a calibrated error of 0.051 LSB and weight errors of 0.029 % and 0.020 %.
+end (``make convert-moved``), with a calibrated error of 0.051 LSB and weight errors of 0.029 % and 0.020 %.
+The ideal switch also ran to the end on that ramp (0.056 LSB), so this record shows the new switch running
+through, not the old one failing.
 
 Whole convert runs at every corner (``signoff sim``, with the new track-and-hold and the 20-cycle start-up
 wait of the next note) against the clean-clone run of b2be57b, which had the ideal switch:

@@ -108,7 +108,104 @@ would have decided otherwise.
 Results
 -------
 
-RESULTS_TABLE
+From the whole run of ``signoff run signoff/sacora.toml`` that ``.ci/run`` started in a clean clone of commit
+73a7e67. The parameters come from transistor simulations with stage 1 extracted, and the SNDR figures from
+the model with them.
+
+.. list-table:: Model bench and convert's model, clean-clone run of commit 73a7e67
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - sndr_db
+     - 59.3
+     - 58.1
+     - 58.9
+     - 58.7
+   * - snr_db
+     - 59.5
+     - 59.7
+     - 59.2
+     - 58.7
+   * - sfdr_db
+     - 75.0
+     - 63.3
+     - 70.8
+     - 81.5
+   * - enob
+     - 9.56
+     - 9.35
+     - 9.49
+     - 9.46
+   * - W1, W2 after calibration (codes)
+     - 3262.1, 1634.8
+     - 3260.2, 1634.4
+     - 3253.4, 1632.7
+     - 3258.6, 1633.8
+   * - G1, G2
+     - 1.99631, 1.99510
+     - 1.99570, 1.99472
+     - 1.99416, 1.99301
+     - 1.99560, 1.99405
+   * - Vdac1, Vdac2 (mV)
+     - 499.10, 498.80
+     - 498.93, 498.70
+     - 498.53, 498.28
+     - 498.90, 498.54
+   * - vos1, vos2 (uV)
+     - 0.5, -2.4
+     - -4.9, -1.9
+     - -14.3, -3.6
+     - 8.4, -0.5
+   * - c3 of stage 1, 2 (1/V^2)
+     - 5.53e-04, 6.31e-04
+     - 6.66e-04, 7.50e-04
+     - 1.41e-03, 1.55e-03
+     - 7.58e-04, 8.74e-04
+   * - tau_cl of stage 1, 2 (ns)
+     - 3.29, 3.12
+     - 3.16, 3.04
+     - 4.11, 3.91
+     - 3.41, 3.20
+   * - Amplify noise at stage 1, 2 output (V^2, estimate)
+     - 9.20e-08, 1.95e-07
+     - 7.41e-08, 1.66e-07
+     - 1.09e-07, 2.35e-07
+     - 1.31e-07, 2.78e-07
+   * - Stage-1 thresholds (mV)
+     - +123.6, -123.6
+     - +123.6, -123.6
+     - +126.6, -126.6
+     - +123.5, -123.5
+   * - Stage-2 thresholds (mV)
+     - +126.5, -126.5
+     - +126.6, -126.6
+     - +126.6, -126.6
+     - +126.5, -126.5
+   * - Tracking delay, least to most (ps)
+     - 129 to 158
+     - 139 to 232
+     - 146 to 208
+     - 115 to 138
+   * - model_match_mv (convert)
+     - 0.078
+     - 0.126
+     - 0.134
+     - 0.136
+   * - decision_mismatches (convert)
+     - 0
+     - 0
+     - 0
+     - 0
+
+SNDR meets the specification's 57 dB at every corner, and the stretch row's 59 dB only at tt. At ss_cold the
+tracking delay's spread (0.092 ns) sets the SFDR at 63 dB and costs about 1.6 dB of SNDR. At ff_hot the opamps'
+noise is highest and gives the lowest SNR. The model's stage-2 residue lies within 0.14 mV of the transistors' at every corner,
+against 1.5 mV.
 
 Planted fault
 -------------

@@ -13,12 +13,10 @@ from .blocks import BlockError, run_deck
 from .measure import MeasureError
 from .waves import WaveError, edge_starts, read_wrdata
 
-BOLTZMANN = 1.380649e-23
 # Cs + Cf per side: eight 125 fF units in stage 1, four in stage 2
 SAMPLE_CAPACITANCE = {1: 1.0e-12, 2: 0.5e-12}
 VREF = 0.5
 SIGNAL_BIN = 2039
-POINTS = 4096
 AVERAGE = 6
 SEED = 1
 

@@ -5,6 +5,7 @@ import pytest
 
 from sacora import model, realmodel
 from sacora.model import ModelBenchError, feedback_scale, nominal_parameters, phase_lengths, stage_fit
+from sacora.waves import WaveError
 
 GAIN, VDAC, VOS = 1.9962, 0.49907, 2.0e-4
 CURVE = (7.4e-4, 3.0e-9, 1.4e-4)           # opamp input against output, c1, c2, c3
@@ -110,7 +111,7 @@ def test_phase_lengths_from_the_clock_edges(tmp_path):
 
 
 def test_phase_lengths_need_the_file(tmp_path):
-    with pytest.raises(Exception):
+    with pytest.raises(WaveError):
         phase_lengths(tmp_path)
 
 

@@ -13,7 +13,9 @@ input pair carries cross-coupled neutralization capacitors. Two StrongARM compar
 switched-capacitor thresholds at ±Vref/4 decide each stage. Stage 2 is stage 1 scaled by half. Each MDAC
 brings its feedback and common-mode loops out on pairs of pins that the stage joins, so that the loop-gain
 bench can cut them. The stage-1 MDAC is drawn in Magic, and every bench simulates its extraction. The other
-blocks are schematics with estimated wire loads.
+blocks are schematics with estimated wire loads. A real-number SystemVerilog model of both stages and the back
+end takes its parameters from block simulations on transistors at each corner and converts a sine near
+Nyquist for the SNDR row.
 
 ```
 VINP/VINN ──► STAGE 1 ──res1──► STAGE 2 ──res2──► back-end quantizer (12 b)
@@ -30,17 +32,18 @@ CLK ──► CLKGEN (sg13g2 cells) ──► phases    IBIAS ──► BIAS (ca
 ## Results
 
 The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-only extraction with the fingers
-joined), and every other block from its schematic with estimated wire loads. Every figure below was made by
-the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
-b2be57b under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
+joined), and every other block from its schematic with estimated wire loads. The SNDR rows come from the
+real-number model with each corner's parameters, and its noise is an estimate. Every figure below was made
+by the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
+73a7e67 under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.048 LSB | | | | met |
-| Calibrated error, every corner | at most 1.0 LSB | 0.048 LSB | 0.055 LSB | 0.071 LSB | 0.049 LSB | met, stage 1 extracted |
-| Stage-1 weight error | at most 0.1 % | 0.045 % | 0.052 % | 0.054 % | 0.024 % | met |
-| Stage-2 weight error | at most 0.1 % | 0.052 % | 0.045 % | 0.032 % | 0.027 % | met |
+| Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.054 LSB | | | | met |
+| Calibrated error, every corner | at most 1.0 LSB | 0.054 LSB | 0.055 LSB | 0.071 LSB | 0.062 LSB | met, stage 1 extracted |
+| Stage-1 weight error | at most 0.1 % | 0.030 % | 0.051 % | 0.054 % | 0.009 % | met |
+| Stage-2 weight error | at most 0.1 % | 0.021 % | 0.045 % | 0.032 % | 0.004 % | met |
 | Stage-1 gain error (reported) | none | -0.19 % | -0.22 % | -0.31 % | -0.23 % | |
 | Stage-2 gain error (reported) | none | -0.25 % | -0.26 % | -0.37 % | -0.31 % | |
 | Residue 40 ns into the amplify phase | at most 0.5 mV | 0.0015 mV | 0.0089 mV | 0.016 mV | 0.0005 mV | met, stage 1 extracted |
@@ -51,41 +54,52 @@ b2be57b under `.ci/run`, on this machine (8 cores). Rows that are not met, and p
 | Untrimmed offset, 30 samples | at most 6 mV | 2.33 mV worst | | | | met |
 | Comparator threshold error, 30 samples | at most 40 mV | | 13.5 mV worst | | | met |
 | Power at 10 MS/s | at most 3.0 mW | 1.93 mW | | | | met |
-| Model match, SNDR, logic bench, reset test, flow | | | | | | not built yet |
+| Model's stage-2 residue against the transistors' | at most 1.5 mV | 0.078 mV | 0.126 mV | 0.134 mV | 0.136 mV | met, stage 1 extracted |
+| SNDR near Nyquist (model) | at least 57 dB | 59.3 dB | 58.1 dB | 58.9 dB | 58.7 dB | met, noise estimated |
+| SNDR, stretch (model) | at least 59 dB | 59.3 dB | 58.1 dB | 58.9 dB | 58.7 dB | met at tt only |
+| Logic bench, reset test, flow | | | | | | not built yet |
 
 The loop gains are measured by double injection at pins that each MDAC brings out for the purpose, with stage
 2 or the stage-3 network as load. The drawn MDAC alone passes `signoff run signoff/sacora_mdac1.toml` in the
 same run: no DRC violation, 162 devices and 34 ports matched by LVS, and 5.0 fF between the wiring
 capacitances of the two summing nodes (109.0 and 104.0 fF, at most 10 fF apart). Crossings of the corners
-outside the locked four are in `doc/corners.rst`.
+outside the locked four are in `doc/corners.rst`. The model's own comparators decided as the transistors did
+at every ramp point of every corner (decision_mismatches = 0), and the planted stage-2 comparator fault
+brings the model's SNDR down to 36.7 dB at tt (`doc/model.rst`).
 
 ### CPU time
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner (193 cycles, one ngspice thread with Icarus in the same process) | 1337 to 1369 s |
-| offset, 30 samples at tt | 285 s (7 to 18 s a sample) |
-| threshold, 30 samples at ss_cold | 210 s (5 to 10 s a sample) |
-| startup, one corner | 167 to 183 s |
-| power at tt | 265 s |
-| settle, one corner | 48 to 53 s |
-| loopgain, one corner | 12 to 24 s |
-| Whole `.ci/run` | 121 CPU-minutes (7241 s user, 43 s system), 24.3 minutes on 8 cores |
+| convert, one corner: the ramp (181 cycles, one ngspice thread with Icarus in the same process) | 1205 to 1238 s |
+| convert, one corner: block simulations for the model before the ramp | 69 to 79 s |
+| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 79 to 86 s |
+| offset, 30 samples at tt | 287 s (7 to 18 s a sample) |
+| threshold, 30 samples at ss_cold | 199 s (6 to 8 s a sample) |
+| startup, one corner | 156 to 171 s |
+| power at tt | 267 s |
+| settle, one corner | 51 to 56 s |
+| loopgain, one corner | 13 to 29 s |
+| faults: the model bench and loopgain at four corners each | 87 s wall on 8 cores |
+| Whole `.ci/run` | 126 CPU-minutes (7514 s user, 45 s system), 25.6 minutes on 8 cores |
 
-The convert figures are the bench's own `cpu_s` in the clean-clone run of commit b2be57b. The other
-per-bench figures are the wall time of each ngspice run (one thread) in the same run, which shared the 8 cores
-with up to seven others, so the single samples spread. The whole run stays under the 150 CPU-minutes that a
-2-core machine can carry within CI's 120 minutes. Clean-clone runs of a36887e and cec99d1, which simulate
-the same circuit with the same benches, took 120 and 111 CPU-minutes, and two of commit dae3a13 took 158 and
-172 with the same number of simulated points, so the figure moves by about a tenth with the host's load. convert got cheaper through KLU, a 2 ns largest step and one sample per forced decision during
+The convert and model figures are the benches' own `cpu_s` and `cpu_blocks_s` in the clean-clone run of
+commit 73a7e67. The other per-bench figures are the wall time of each ngspice run (one thread) in the same
+run, which shared the 8 cores with up to seven others, so the single samples spread. The whole run stays
+under the 150 CPU-minutes that a 2-core machine can carry within CI's 120 minutes. The model added about
+16 CPU-minutes (block simulations in convert, the model bench, and its rerun under the planted fault), and
+the calibration logic's start-up wait of 20 cycles instead of 32 took about 5 back out of convert. Earlier
+clean-clone runs of one commit spread by about a tenth with the host's load (111 to 121 CPU-minutes for the
+same circuit). convert got cheaper through KLU, a 2 ns largest step and one sample per forced decision during
 calibration, with the same digital weights and decisions at every corner (`doc/design_failures.rst`,
 "Whole-circuit simulation ten times slower than planned").
 
 The design notes in `doc/` give the details: `layout.rst` (the drawn MDAC, its extraction and the joined
 fingers), `design_review.rst` (the review's failing cases and the runs that cover them),
-`design_failures.rst`, `ota_gain.rst` (opamp sizes, gain against output level, the gain error's split),
-`comparator.rst`, `clocks.rst`, `sampling.rst` (tracking delay of the stage-1 input switches) and
-`corners.rst` (crossed corners).
+`design_failures.rst`, `model.rst` (the real-number model, its parameters and the model bench),
+`ota_gain.rst` (opamp sizes, gain against output level, the gain error's split, noise), `comparator.rst`,
+`clocks.rst`, `sampling.rst` (tracking delay of the stage-1 input switches) and `corners.rst` (crossed
+corners).
 
 ## Set-up and use
 
@@ -99,12 +113,11 @@ with the machine image. Two commands do the rest on a fresh machine:
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-`make convert` takes about 23 minutes of CPU. While ngspice runs it prints the simulated clock cycle every
-20 cycles (`convert: cycle 120 of 193 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight
-and gain errors, the digital and direct weights, cpu_s) and one line per row judged at tt. It exits
-non-zero while any row at tt is missed or has no figure. Today that is always the case, because the
-model_match row has no figure until the real-number model exists (it stands in `signoff/pending`), so make
-ends with "Error 1" after printing the figures.
+`make convert` takes about 22 minutes of CPU. It first runs the model's block simulations at tt (about a
+minute), then the transistor ramp. While ngspice runs it prints the simulated clock cycle every 20 cycles
+(`convert: cycle 120 of 181 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight and gain
+errors, the digital and direct weights, model_match_mv and decision_mismatches, cpu_s) and one line per row
+judged at tt. It exits non-zero when any row at tt is missed or has no figure.
 
 ## Layout
 
@@ -130,7 +143,8 @@ failing item is listed in `signoff/pending`, which CI prints. The locked limits 
 | `spice/` | MDACs, stages and the front end |
 | `layout/` | Magic Tcl scripts of the stage-1 MDAC and its parts, and the PNG writer |
 | `rtl/` | Calibration logic |
-| `benches/` | ngspice decks, the stage-3 load and the cosimulation wrapper |
-| `sacora/` | Measurement code and the convert bench |
+| `model/` | Real-number model of one stage and of both stages with the back end |
+| `benches/` | ngspice decks (the locked rows' benches and the model's block decks), the stage-3 load, the cosimulation wrapper and the model's testbench |
+| `sacora/` | Measurement code, the convert bench and the model bench |
 | `tests/` | Tests of the measurements and of the logic, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design notes, records and the design review |
