@@ -82,7 +82,7 @@ Parameters
        0.36, 0.48, 0.60, 0.72 and 0.84 V on both slopes.
 
 Each deck is a bench of its own in ``signoff/sacora.toml`` and was run alone with ``signoff sim`` at all
-four corners before the benches used it. The model bench (``sacora/model.py``) runs them in its run
+four corners, with no fallback to a transient operating point in any log. The model bench (``sacora/model.py``) runs them in its run
 folder, writes the parameters to ``model.params`` there and stops with an error when a deck fails.
 
 Before the bench was built we tried the equations on the residues of the convert run at tt (commit
