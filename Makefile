@@ -49,12 +49,10 @@ layout-plot: $(LAYOUT_DIR)/sacora_mdac1.gds
 	$(PYTHON) layout/plot.py $< sacora_mdac1 doc/sacora_mdac1.png
 
 # The schematic that LVS compares holds the MDAC with OTA1 and CMFB1 as plain subcircuits.
-$(LAYOUT_DIR)/sacora_mdac1.spice: spice/sacora_mdac1.sp build/xschem/sacora_ota1.spice build/xschem/sacora_cmfb1.spice
-	@mkdir -p $(@D)
-	{ cat spice/sacora_mdac1.sp; for cell in sacora_ota1 sacora_cmfb1; do \
-	    sed -n 's/^\*\*\.subckt /.subckt /p; s/^\*\*\.ends/.ends/p; /^[xX]/p' build/xschem/$$cell.spice; done; } > $@
+$(LAYOUT_DIR)/sacora_mdac1.spice: spice/sacora_mdac1.sp $(LAYOUT_DIR)/sacora_ota1.spice
+	cat $^ > $@
 
-# OTA1 and CMFB1 alone, for decks that another deck includes, where no copy of the MDAC may appear.
+# OTA1 and CMFB1 alone as plain subcircuits, also for decks where no copy of the MDAC may appear
 $(LAYOUT_DIR)/sacora_ota1.spice: build/xschem/sacora_ota1.spice build/xschem/sacora_cmfb1.spice
 	@mkdir -p $(@D)
 	for cell in sacora_ota1 sacora_cmfb1; do \

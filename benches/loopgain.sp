@@ -12,42 +12,14 @@ echo "out_cm_stage2 = $&v(OUT2P)"
 echo "first_stage_cm_stage1 = $&v(x1.ap)"
 echo "summing_stage1 = $&v(SUM1P)"
 
-* For each pair of loops (one in each stage), voltage injection and then current injection. The first
-* file of a loop holds the driving side's and the driven side's voltage, the second the current into
-* each side.
+.endc
 
-alter @v1dp[acmag] = 0.5
-alter @v1dn[acmag] = 0.5
-alter @v2dp[acmag] = 0.5
-alter @v2dn[acmag] = 0.5
-ac dec 30 100k 3G
-let vdrive = v(OUT1P) - v(OUT1N)
-let vdriven = v(FB1P) - v(FB1N)
-wrdata loop_stage1_v.txt vdrive vdriven
-let vdrive = v(OUT2P) - v(OUT2N)
-let vdriven = v(FB2P) - v(FB2N)
-wrdata loop_stage2_v.txt vdrive vdriven
-alter @v1dp[acmag] = 0
-alter @v1dn[acmag] = 0
-alter @i1dp[acmag] = 0.5
-alter @i1dn[acmag] = 0.5
-alter @v2dp[acmag] = 0
-alter @v2dn[acmag] = 0
-alter @i2dp[acmag] = 0.5
-alter @i2dn[acmag] = 0.5
-ac dec 30 100k 3G
-let through = i(v1dp) - i(v1dn)
-let idrive = 1 + through
-let idriven = -through
-wrdata loop_stage1_i.txt idrive idriven
-let through = i(v2dp) - i(v2dn)
-let idrive = 1 + through
-let idriven = -through
-wrdata loop_stage2_i.txt idrive idriven
-alter @i1dp[acmag] = 0
-alter @i1dn[acmag] = 0
-alter @i2dp[acmag] = 0
-alter @i2dn[acmag] = 0
+* DIFFERENTIAL LOOPS
+.include differential_loops.sp
+
+* COMMON-MODE LOOPS
+* Each loop in turn, voltage injection and then current injection, as for the differential loops.
+.control
 
 alter @v1o[acmag] = 1
 alter @v2o[acmag] = 1

@@ -1,49 +1,8 @@
 * Opamp DC gain against differential output level, and stage 1's static transfer
 
 .include ../spice/sacora_stage1.sp
-* OTA1 and CMFB1 are drawn inside the MDAC and no longer listed as cells, so their subcircuits come from
-* the netlist that LVS compares (make layout). The device probes below need --schematic.
-.include ../build/layout/sacora_mdac1.spice
-
-* SUPPLY AND REFERENCES
-vvdd VDD 0 {vdd}
-vcm_s VCM_S 0 0.6
-rcm VCM_S VCM 10
-ccm VCM 0 100p
-vid ID 0 0
-
-* OPAMP WITH ITS BIAS AND CMFB
-* The CMFB control nodes hold charge only. At DC they are tied through 10 kH to the level that the
-* switched-capacitor loops hold in steady state: sensed common mode plus control reference minus
-* sense reference. The behavioural sources belong to the bench.
-.subckt gain1 VDD VSS VCM ID OUTP OUTN
-iib VDD IBIAS 20u
-xbias VDD VSS IBIAS VBP VBN0 VA0 VBP0 VCMI sacora_bias
-xota VDD VSS INP INN OUTP OUTN AP AN VBN VBP VCMFB sacora_ota1
-xcmfb VDD VSS OUTP OUTN AP AN VBN VCMFB VCM VA0 VBN0 VBP0 VSS VDD VDD VSS sacora_cmfb1
-einp INP VCMI ID 0 0.5
-einn INN VCMI ID 0 -0.5
-bout QOUT 0 v = (v(OUTP) + v(OUTN)) / 2 + v(VBP0) - v(VCM)
-lout VCMFB QOUT 10k
-bfirst QFIRST 0 v = (v(AP) + v(AN)) / 2 + v(VBN0) - v(VA0)
-lfirst VBN QFIRST 10k
-.ends gain1
-
-.subckt gain2 VDD VSS VCM ID OUTP OUTN
-iib VDD IBIAS 20u
-xbias VDD VSS IBIAS VBP VBN0 VA0 VBP0 VCMI sacora_bias
-xota VDD VSS INP INN OUTP OUTN AP AN VBN VBP VCMFB sacora_ota2
-xcmfb VDD VSS OUTP OUTN AP AN VBN VCMFB VCM VA0 VBN0 VBP0 VDD VSS VSS VDD sacora_cmfb2
-einp INP VCMI ID 0 0.5
-einn INN VCMI ID 0 -0.5
-bout QOUT 0 v = (v(OUTP) + v(OUTN)) / 2 + v(VBP0) - v(VCM)
-lout VCMFB QOUT 10k
-bfirst QFIRST 0 v = (v(AP) + v(AN)) / 2 + v(VBN0) - v(VA0)
-lfirst VBN QFIRST 10k
-.ends gain2
-
-x1 VDD 0 VCM ID O1P O1N gain1
-x2 VDD 0 VCM ID O2P O2N gain2
+* The device probes below need --schematic.
+.include opamps.sp
 
 * STAGE 1 WITH LENGTHENED AMPLIFY PHASES
 * D1 is forced to 0 and four inputs are converted in turn (full and half residue swing, both signs),

@@ -9,6 +9,8 @@ from pathlib import Path
 # Lines of an ngspice log that void a run. A transient operating point means the real one failed.
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector"
                     r"|cannot open|failed to|transient op")
+# Kit cells used above the leaf cells, which signoff adds to a deck bench but a command bench includes itself
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"(?i)^(\s*\.include\s+)(\S+)\s*$")
 
@@ -29,9 +31,8 @@ def deck_text(deck, header, netlist, vdd):
     lines = deck.read_text().splitlines()
     if not lines:
         raise BlockError(f"{deck} is empty")
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     out = [f"* {deck.stem}, run from a command bench", f".include {header}", f".include {netlist}",
-           "* Kit cells used above the leaf cells, which signoff adds to a deck bench", f".include {cells}"]
+           f".include {STANDARD_CELLS}"]
     for line in lines[1:]:
         if line.strip().lower() == ".end":
             continue

@@ -1,7 +1,6 @@
 """The whole front end on transistors with the calibration logic: calibrate, then convert a ramp."""
 
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, realmodel
-from .blocks import BlockError
+from .blocks import ERRORS, STANDARD_CELLS, BlockError
 from .waves import WaveError, edge_starts, read_wrdata, sample
 
 PERIOD = 100e-9
@@ -23,8 +22,6 @@ RAMP_POINTS = 128
 TAIL_CYCLES = 3
 LOGIC_OUTPUTS = ["CALHOLD", "F1EN", "F1D_1", "F1D_0", "F2EN", "F2D_1", "F2D_0"]
 SAVED = ["v(xfe.res1p)", "v(xfe.res1n)", "v(resp)", "v(resn)", "v(xfe.p1e)", "v(xfe.p2e)", "v(bclk)"]
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|cannot open|failed to"
-                    r"|transient op")
 # Share of the swing that a clock has left its rail by when the switch it drives starts to open. The
 # residues and the back-end code are read there, before the edge kicks them.
 EDGE_START = 0.05
@@ -64,7 +61,7 @@ def deck(root, header, netlist, stop, vin):
         f".include {header}",
         f".include {netlist}",
         "* Kit cells used above the leaf cells and by the bench's buffers.",
-        f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {STANDARD_CELLS}",
         f".include {root}/spice/sacora_fe.sp",
         f".include {root}/benches/sacora_load3.sp",
         "",

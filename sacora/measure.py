@@ -16,7 +16,7 @@ class MeasureError(ValueError):
 
 
 # INPUT CHECKS
-def _vectors(*arrays, names, minimum):
+def vectors(*arrays, names, minimum):
     out = []
     for array, name in zip(arrays, names):
         try:
@@ -72,7 +72,7 @@ def ramp_points(n=128, offset=0.5):
 # LINEARITY
 def cal_error_lsb(vin, y):
     """Largest distance of y from its best-fit line, in 10-bit LSB of input."""
-    vin, y = _vectors(vin, y, names=("vin", "y"), minimum=3)
+    vin, y = vectors(vin, y, names=("vin", "y"), minimum=3)
     if np.ptp(vin) == 0.0:
         raise MeasureError("vin does not vary, so no line can be fitted")
     if np.ptp(y) == 0.0:
@@ -87,7 +87,7 @@ def cal_error_lsb(vin, y):
 # STAGE GAINS
 def fit_residue(v_in, d, v_res):
     """Least-squares fit of v_res = gain*v_in - d*vdac + offset, returns (gain, vdac, offset)."""
-    v_in, d, v_res = _vectors(v_in, d, v_res, names=("v_in", "d", "v_res"), minimum=4)
+    v_in, d, v_res = vectors(v_in, d, v_res, names=("v_in", "d", "v_res"), minimum=4)
     _decisions(d, "d")
     matrix = np.column_stack((v_in, -d, np.ones_like(v_in)))
     if np.linalg.matrix_rank(matrix) < 3:
@@ -123,13 +123,13 @@ def gain_error_pct(gain):
 # MODEL AGREEMENT
 def residue_match_mv(model, transistor):
     """Largest difference between two residue records, sample by sample, in mV."""
-    model, transistor = _vectors(model, transistor, names=("model", "transistor"), minimum=1)
+    model, transistor = vectors(model, transistor, names=("model", "transistor"), minimum=1)
     return float(np.max(np.abs(model - transistor)) * 1e3)
 
 
 def decision_mismatches(own1, own2, d1, d2):
     """Samples where the model's own decision of either stage differs from the transistors'."""
-    own1, own2, d1, d2 = _vectors(own1, own2, d1, d2, names=("own1", "own2", "d1", "d2"), minimum=1)
+    own1, own2, d1, d2 = vectors(own1, own2, d1, d2, names=("own1", "own2", "d1", "d2"), minimum=1)
     for vector, name in ((own1, "own1"), (own2, "own2"), (d1, "d1"), (d2, "d2")):
         _decisions(vector, name)
     return int(np.count_nonzero((own1 != d1) | (own2 != d2)))

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, vectors
 
 MINIMUM_POINTS = 64
 HARMONICS = range(2, 10)
@@ -14,16 +14,7 @@ CLEAN_RATIO = 1e-12
 
 
 def _power(codes, signal_bin):
-    try:
-        record = np.asarray(codes, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"record is not numeric: {error}") from None
-    if record.ndim != 1:
-        raise MeasureError(f"record must be one-dimensional, got shape {record.shape}")
-    if record.size < MINIMUM_POINTS:
-        raise MeasureError(f"record has {record.size} points, at least {MINIMUM_POINTS} needed")
-    if not np.all(np.isfinite(record)):
-        raise MeasureError("record contains NaN or infinite values")
+    (record,) = vectors(codes, names=("record",), minimum=MINIMUM_POINTS)
     if isinstance(signal_bin, bool) or not isinstance(signal_bin, (int, np.integer)):
         raise MeasureError(f"signal bin must be an integer, got {signal_bin!r}")
     points = record.size

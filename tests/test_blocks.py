@@ -41,7 +41,7 @@ def test_deck_text_orders_header_and_corner_supply(bench):
     lines = deck_text(deck, header, netlist, 1.26).splitlines()
     assert lines[1] == f".include {header}"
     assert lines[2] == f".include {netlist}"
-    assert lines[4].endswith("sg13g2_stdcell.spice")
+    assert lines[3].endswith("sg13g2_stdcell.spice")
     assert f".include {deck.parent / 'parts.sp'}" in lines
     assert lines[-2:] == [".param vdd=1.26", ".end"]
     assert lines.count(".end") == 1
