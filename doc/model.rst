@@ -109,10 +109,10 @@ Results
 -------
 
 From the whole run of ``signoff run signoff/sacora.toml`` that ``.ci/run`` started in a clean clone of commit
-73a7e67. The parameters come from transistor simulations with stage 1 extracted, and the SNDR figures from
+8006e37. The parameters come from transistor simulations with stage 1 extracted, and the SNDR figures from
 the model with them.
 
-.. list-table:: Model bench and convert's model, clean-clone run of commit 73a7e67
+.. list-table:: Model bench and convert's model, clean-clone run of commit 8006e37
    :header-rows: 1
    :widths: 36 16 16 16 16
 

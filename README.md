@@ -35,7 +35,7 @@ The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-onl
 joined), and every other block from its schematic with estimated wire loads. The SNDR rows come from the
 real-number model with each corner's parameters, and its noise is an estimate. Every figure below was made
 by the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
-73a7e67 under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
+8006e37 under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
 `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
@@ -71,28 +71,29 @@ brings the model's SNDR down to 36.7 dB at tt (`doc/model.rst`).
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner: the ramp (181 cycles, one ngspice thread with Icarus in the same process) | 1205 to 1238 s |
-| convert, one corner: block simulations for the model before the ramp | 69 to 79 s |
-| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 79 to 86 s |
-| offset, 30 samples at tt | 287 s (7 to 18 s a sample) |
-| threshold, 30 samples at ss_cold | 199 s (6 to 8 s a sample) |
-| startup, one corner | 156 to 171 s |
-| power at tt | 267 s |
-| settle, one corner | 51 to 56 s |
-| loopgain, one corner | 13 to 29 s |
-| faults: the model bench and loopgain at four corners each | 87 s wall on 8 cores |
-| Whole `.ci/run` | 126 CPU-minutes (7514 s user, 45 s system), 25.6 minutes on 8 cores |
+| convert, one corner: the ramp (181 cycles, one ngspice thread with Icarus in the same process) | 1102 to 1141 s |
+| convert, one corner: block simulations for the model before the ramp | 47 to 55 s |
+| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 73 to 87 s |
+| offset, 30 samples at tt | 229 s (6 to 16 s a sample) |
+| threshold, 30 samples at ss_cold | 183 s (5 to 7 s a sample) |
+| startup, one corner | 118 to 133 s |
+| power at tt | 234 s |
+| settle, one corner | 32 to 36 s |
+| loopgain, one corner | 8 to 18 s |
+| faults: the model bench and loopgain at four corners each | 84 s wall on 8 cores |
+| Whole `.ci/run` | 113 CPU-minutes (6760 s user, 42 s system), 22.3 minutes on 8 cores |
 
 The convert and model figures are the benches' own `cpu_s` and `cpu_blocks_s` in the clean-clone run of
-commit 73a7e67. The other per-bench figures are the wall time of each ngspice run (one thread) in the same
+commit 8006e37. The other per-bench figures are the wall time of each ngspice run (one thread) in the same
 run, which shared the 8 cores with up to seven others, so the single samples spread. The whole run stays
 under the 150 CPU-minutes that a 2-core machine can carry within CI's 120 minutes. The model added about
-16 CPU-minutes (block simulations in convert, the model bench, and its rerun under the planted fault), and
-the calibration logic's start-up wait of 20 cycles instead of 32 took about 5 back out of convert. Earlier
-clean-clone runs of one commit spread by about a tenth with the host's load (111 to 121 CPU-minutes for the
-same circuit). convert got cheaper through KLU, a 2 ns largest step and one sample per forced decision during
-calibration, with the same digital weights and decisions at every corner (`doc/design_failures.rst`,
-"Whole-circuit simulation ten times slower than planned").
+15 CPU-minutes (block simulations in convert, the model bench, and its rerun under the planted fault), and
+the calibration logic's start-up wait of 20 cycles instead of 32 took about 5 back out of convert. A
+clean-clone run of commit 73a7e67, with the same circuit, benches and figures, took 126 CPU-minutes while
+the machine also ran another simulation, so the figure moves by about a tenth with the host's load. convert
+got cheaper through KLU, a 2 ns largest step and one sample per forced decision during calibration, with the
+same digital weights and decisions at every corner (`doc/design_failures.rst`, "Whole-circuit simulation ten
+times slower than planned").
 
 The design notes in `doc/` give the details: `layout.rst` (the drawn MDAC, its extraction and the joined
 fingers), `design_review.rst` (the review's failing cases and the runs that cover them),
@@ -113,7 +114,7 @@ with the machine image. Two commands do the rest on a fresh machine:
 
 CI runs `.ci/run`, which installs its packages and calls `make test`.
 
-`make convert` takes about 22 minutes of CPU. It first runs the model's block simulations at tt (about a
+`make convert` takes about 20 minutes of CPU. It first runs the model's block simulations at tt (about a
 minute), then the transistor ramp. While ngspice runs it prints the simulated clock cycle every 20 cycles
 (`convert: cycle 120 of 181 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight and gain
 errors, the digital and direct weights, model_match_mv and decision_mismatches, cpu_s) and one line per row
