@@ -84,6 +84,7 @@ module sacora_cal (
   logic [1:0]         f2d_rise;
   logic               f2en_rise;
 
+  logic [3:0]         avg_held;    // avg of the running calibration
   logic [15:0]        samples;
   logic               calibrating;
   logic               summing;
@@ -94,7 +95,7 @@ module sacora_cal (
   logic signed [35:0] quotient;
   logic [16:0]        weight_new;
 
-  assign samples = 16'd1 << avg;
+  assign samples = 16'd1 << avg_held;
   assign calibrating = state == CAL2 || state == CAL1;
   assign summing     = calibrating && count >= SKIP;
   assign last        = count == SKIP + samples - 1;
@@ -113,8 +114,8 @@ module sacora_cal (
   end
 
   // Weight = (S(-1) - S(+1)) / 2N, rounded half up by adding N before the shift
-  assign half     = 36'd1 << avg;
-  assign quotient = (acc_next + $signed(half)) >>> ({1'b0, avg} + 5'd1);
+  assign half     = 36'd1 << avg_held;
+  assign quotient = (acc_next + $signed(half)) >>> ({1'b0, avg_held} + 5'd1);
 
   assign weight_new = (quotient < 0)            ? 17'd0
                     : (quotient > 36'sd131071) ? 17'd131071
@@ -123,6 +124,7 @@ module sacora_cal (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state     <= START;
+      avg_held  <= '0;
       step      <= 2'd0;
       count     <= '0;
       acc       <= '0;
@@ -139,7 +141,9 @@ module sacora_cal (
       acc   <= acc_next;
 
       case (state)
-        START:
+        // avg is taken once, so a change of the pin waits for the next calibration
+        START: begin
+          avg_held <= avg;
           if (count == STARTUP - 1) begin
             state     <= CAL2;
             step      <= 2'd0;
@@ -151,6 +155,7 @@ module sacora_cal (
             f2en_rise <= 1'b1;
             f2d_rise  <= MINUS;
           end
+        end
 
         CAL2, CAL1:
           if (last) begin
