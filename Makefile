@@ -76,6 +76,12 @@ build/icarus/sacora_model_tb.vvp: rtl/sacora_cal.sv $(wildcard model/*.sv) bench
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# The self-checking bench around the model and the reset test, by hand
+.PHONY: logic
+logic: setup
+	signoff sim signoff/sacora.toml logic
+	signoff sim signoff/sacora.toml reset
+
 # TESTS
 test: setup all
 	$(PYTHON) -m pytest -q tests

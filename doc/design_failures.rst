@@ -469,3 +469,14 @@ point again. At ss_hot each took seconds with gmin stepping, 33 s in all, and th
 CPU-minutes. The model now takes the differential loops and the noise from one deck (``benches/noise.sp``)
 with four analyses, and the stage transfer has six points instead of eight (each decision still twice per
 stage). The model bench took 86 to 94 s a corner, and convert's block simulations 69 s at tt.
+
+Calibration stalled by a change of avg
+--------------------------------------
+
+The calibration logic read avg on every cycle, both for the length of a step and for the shift that divides
+the sum. The logic bench calibrates the model at avg = 3 and moves the pin halfway through each step, up to 6
+in the even steps and down to 0 in the odd ones. On that logic 11 of the 18 checks failed. Raised, a step ran
+long and the weight was divided by the wrong count, so W2 came out as 124 sixteenths where 26024 were due.
+Lowered, the count was already past the new end of the step, which then lasted until the 16-bit count wrapped
+(65,587 cycles for a sequence of 86) and both weights saturated. The logic now latches avg in the last cycle
+of the start-up wait, so a change takes effect at the next calibration, and all 18 checks pass.

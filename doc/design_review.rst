@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it, working concrete cases through it by
 calculation. A second reading of the plan and the specification raised two more cases (9 and 10). After the
 first whole-circuit runs the plan gained its CPU budget, the sampling instants and the layout, and a further
-reading of the plan and of the landed project raised cases 11 to 16. Before the model was built, a reading
-of its plan raised cases 17 to 21. Every case below held for the plan or the project as it stood. The table gives the failing case, its severity, the fix, and the run that covers it.
+reading of the plan and of the landed project raised cases 11 to 16. Before the model and the logic's
+sign-off were built, a reading of their plan raised cases 17 to 23. Every case below held for the plan or the project as it stood. The table gives the failing case, its severity, the fix, and the run that covers it.
 A run named as pending is listed in ``signoff/pending`` and has not been made yet.
 
 .. list-table::
@@ -83,7 +83,10 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - high
      - The logic test gives the two stages unequal ratio errors of opposite sign (+1 % and -0.7 %) and
        requires both weights within 0.1 % and the ramp within 1 LSB.
-     - ``tests/test_cal_logic.py``. The self-checking bench around the model is pending.
+     - ``tests/test_cal_logic.py``, and ``logic`` (logic_bench, logic_checks), which calibrates the model
+       with those ratio errors, comparator offsets of 60 mV and a gain curvature (``tests/cases/logic.params``)
+       at every avg from 0 to 8 and at 15. The planted fault that divides the weight by N instead of 2N
+       fails 400 of its 695 checks.
    * - 11
      - The CPU budget did not close: convert took 36 CPU-minutes a corner, offset 26 for its 30 samples,
        threshold 10, settle 9 and startup 7, so the whole run with every row built would need about 200
@@ -174,3 +177,21 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - Every block deck was proven alone with ``signoff sim`` at all four corners, and convert runs its
        block simulations before the ramp and stops at once when one fails.
      - ``convert`` and ``model`` at every corner.
+   * - 22
+     - With the model's noise on, each back-end code of stage 2's calibration carries about 2.3 codes rms,
+       so at avg = 0 a correct logic misses the 0.1 % weight check in about a third of seeds, and a
+       calibration restarted by reset ends with the same W2 in only about 9 % of cases.
+     - medium
+     - The avg sweep and the reset restarts run with the model's noise off, where quantization bounds each
+       weight error near 0.03 % and a restart gives exactly the same weights. One calibration with noise on,
+       at avg = 6, is held to the 0.1 % bound.
+     - ``logic`` (logic_bench, logic_checks).
+   * - 23
+     - The logic read avg on every cycle. Raised from 3 to 6 halfway through a step it ended that step late,
+       lengthened the sequence and clipped W2 to 124 sixteenths, and lowered to 0 it stalled the step until
+       the 16-bit count wrapped, 65,587 cycles instead of 86, and saturated both weights.
+     - high
+     - The logic latches avg in the last cycle of the start-up wait, so a change of the pin takes effect at
+       the next calibration. The datasheet says that avg is read once per calibration.
+     - ``logic`` changes avg halfway through each of the six steps, checks the length and the weights of
+       that calibration and of the next one. On the logic before the latch, 11 of those 18 checks failed.
