@@ -16,7 +16,7 @@ all: netlists rtl layout
 # Python packages for the measurements and tests; the EDA tools and the PDK come with the machine image.
 setup:
 	@mkdir -p $(HOME)/.xschem
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 	@for tool in ngspice iverilog xschem magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
 	done

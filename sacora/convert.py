@@ -254,7 +254,7 @@ def figures(folder):
     gain1, vdac1, _ = measure.fit_residue(vin, d1, res1)
     gain2, vdac2, _ = measure.fit_residue(res1, d2, res2)
     direct1, direct2 = measure.direct_weights(gain2, vdac1, vdac2)
-    ramp = {"vin": vin, "d1": d1, "d2": d2, "res1": res1, "res2": res2}
+    ramp = {"vin": vin, "d1": d1, "d2": d2, "res1": res1, "res2": res2, "y": y}
     return ramp, {
         "cal_error_lsb": measure.cal_error_lsb(vin, y),
         "weight1_error_pct": measure.weight_error_pct(w1, direct1),
