@@ -89,24 +89,26 @@ Measured on the schematics (ns):
 ============== ======= ======= ======= =======
 Figure         tt      ss_cold ss_hot  ff_hot
 ============== ======= ======= ======= =======
-``gap12_ns``   1.228   1.467   1.751   1.077
-``gap12e_ns``  1.253   1.506   1.785   1.114
-``gap12b_ns``  1.206   1.442   1.726   1.067
-``gap21_ns``   1.214   1.426   1.682   1.062
-``gap21e_ns``  1.288   1.535   1.787   1.117
-``gap21b_ns``  1.202   1.429   1.657   1.055
-``early1_ns``  0.890   1.058   1.266   0.813
-``early2_ns``  0.930   1.110   1.301   0.847
+``gap12_ns``   1.210   1.452   1.687   1.065
+``gap12e_ns``  1.259   1.496   1.744   1.111
+``gap12b_ns``  1.194   1.425   1.670   1.055
+``gap21_ns``   1.205   1.437   1.660   1.051
+``gap21e_ns``  1.289   1.556   1.772   1.111
+``gap21b_ns``  1.184   1.434   1.645   1.037
+``early1_ns``  0.884   1.042   1.256   0.808
+``early2_ns``  0.918   1.101   1.298   0.836
 ``bclk_ns``    0.043   0.060   0.064   0.035
-``amp2_ns``    48.754  48.507  48.200  48.918
-``dac_ns``     0.461   0.664   0.655   0.337
-``decide_ns``  0.447   0.643   0.625   0.345
+``amp2_ns``    48.768  48.529  48.274  48.924
+``dac_ns``     0.461   0.655   0.654   0.337
+``decide_ns``  0.807   1.085   1.220   0.713
 ============== ======= ======= ======= =======
 
-Every budget is met at the four corners. The smallest gap is 1.055 ns (P2B to P1B at
-ff_hot), which leaves 55 ps of margin, and the largest at ss_cold is 1.535 ns. The gap grows
+Every budget is met at the four corners. The smallest gap is 1.037 ns (P2B to P1B at
+ff_hot), which leaves 37 ps of margin, and the largest at ss_cold is 1.556 ns. The gap grows
 with the load on the late phases, so the feedback and reset switches that the MDACs add to
 P1, P1B, P2 and P2B widen it further.
 
-The figures were made with ``signoff sim signoff/sacora.toml clocks --corner CORNER -j 1``
-for each corner, on the schematics.
+The figures were made with ``signoff sim signoff/sacora.toml clocks --corner CORNER --schematic -j 1``
+for each corner, on the schematics of commit ef37e25, whose circuit is that of 8006e37. Each run took 15 to
+29 s of CPU. An earlier version of this table, whose commit was not recorded, had ``decide_ns`` between
+0.345 and 0.643 ns and every gap within 0.07 ns of these, with the same budgets met.

@@ -245,7 +245,8 @@ search's resolution. The CPU column is the user time of the whole ``signoff sim`
 ngspice and the script.
 
 The mismatch row, ``signoff sim signoff/sacora.toml threshold --corner ss_cold --samples 30
--j 2`` on the schematic, meets the 40 mV limit.
+-j 2`` on the schematic, meets the 40 mV limit. The clean-clone run of commit 8006e37 gives every figure
+in the table below again.
 
 ================ ============== ==================================
 Figure           Worst          Range over samples
@@ -257,13 +258,15 @@ decision_ns      1.69 ns        1.30 to 1.69 ns
 kick_mv          0.13 mV        0.114 to 0.132 mV
 ================ ============== ==================================
 
-The 30 runs took 252 s of user and 5 s of system CPU (133 s on two cores).
+The 30 runs took 252 s of user and 5 s of system CPU (133 s on two cores) in a run of their own, and 183 s
+of wall time in the clean-clone run of 8006e37.
 
 LATCH leads the amplify phase by about 1.9 ns in the stages, so the comparator's output settles
 before the amplify phase begins. The clocks bench with the clock generator, both stages'
 comparators and the decision logic (``signoff sim signoff/sacora.toml clocks --corner ss_cold
---samples 0``, schematic, 22.9 s) gives ``decide_ns`` = 1.09 ns from P1EB to the stage-1
+--samples 0``, schematic, 22.9 s, and again on commit ef37e25 with 29.4 s of CPU) gives ``decide_ns`` = 1.09 ns from P1EB to the stage-1
 comparator's output and ``dac_ns`` = 0.66 ns from P2 to the slowest DAC select, against 3 ns.
 
-The front end's power with this cell is 1.94 mW at tt (``signoff sim signoff/sacora.toml power
---corner tt --samples 0``, schematic, 237 s of CPU), against 3.0 mW.
+The front end's power with this cell was 1.94 mW at tt (``signoff sim signoff/sacora.toml power
+--corner tt --samples 0``, schematic, 237 s of CPU), against 3.0 mW. With stage 1 extracted the clean-clone
+run of commit 8006e37 gives 1.93 mW.

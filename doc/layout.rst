@@ -26,7 +26,7 @@ Part               Size (um)         Contents
 A channel above the parts joins them. Each net has one Metal3 track, and Metal2 rises from every pin to its
 track. The track of every port runs on to the cell's left edge, where the port is labelled. The summing
 nodes take the lowest signal tracks, between VSS and VDD, and the clocks the highest. The whole cell is
-341.4 x 128.1 um (43517 um² by signoff's area figure).
+341.4 x 127.5 um in the GDS (43517 um² by signoff's area figure).
 
 Matching
 --------
@@ -59,7 +59,8 @@ Checks and extraction
 ``signoff run signoff/sacora_mdac1.toml`` runs the kit's KLayout DRC deck, LVS (Magic and netgen, flat)
 against ``build/layout/sacora_mdac1.spice`` (the MDAC with OTA1 and CMFB1 as plain subcircuits), and
 capacitance-only extraction. Its own row bounds the difference in wiring capacitance between the summing
-nodes, read from the extraction by ``sacora/wiring.py``. In the clean-clone run of commit dae3a13:
+nodes, read from the extraction by ``sacora/wiring.py``. The clean-clone runs of commits dae3a13 and 8006e37
+give the same figures:
 
 =================================== ======================
 Figure                              Value

@@ -17,7 +17,7 @@ same current densities and share one bias cell.
    * - Device
      - W / L (um)
      - Fingers
-     - Current or value (tt)
+     - Current or value (tt, see below)
    * - MTAIL
      - 160 / 0.5
      - 16
@@ -31,7 +31,7 @@ same current densities and share one bias cell.
      - 8
      - 78 uA each
    * - M2P, M2N
-     - 6 / 1
+     - 12 / 2
      - 4
      - 78 uA each
    * - M3P, M3N
@@ -51,7 +51,8 @@ same current densities and share one bias cell.
      -
      - 20 fF
 
-Every device except the input pair runs at the current density of its copy in
+The currents in the table come from an operating point of OTA1 on the schematic whose output was not kept,
+so they were not read again here. Every device except the input pair runs at the current density of its copy in
 the bias cell, because the common-mode levels follow those copies. The first
 stage's output level is VA0, a diode copy of M3, and VBP0 comes from a copy of
 M3 on VA0 feeding a diode copy of M4. The input pair keeps the W/L of its copy
@@ -92,7 +93,7 @@ conversion works). It is what the digital weights cannot follow.
 
    * - Quantity
      - 120/1.5 um pair
-     - 60/0.75 um pair with neutralization
+     - 60/0.75 um pair with neutralization, M2 at 12/2 um
    * - Cgg, Cgs overlap, Cgd overlap (fF)
      - 1313, 51, 47.5
      - 314, 26, 24.2
@@ -107,22 +108,25 @@ conversion works). It is what the digital weights cannot follow.
      - 20.9
    * - Residue over summing-node difference
      - 1930
-     - 1435
+     - 1278
    * - Summing-node part (%)
      - 0.24
-     - 0.19
+     - 0.22
    * - Gate-drain part (%)
      - 0.45
      - 0.04
    * - Gain error, half swing / full swing (%)
      - -0.68 / -0.74
-     - -0.230 / -0.239
+     - -0.252 / -0.261
    * - Weight split (%)
      - 0.055
-     - 0.008
+     - 0.009
 
 The new column comes from ``signoff sim signoff/sacora.toml ota_gain --corner
-tt`` (100 s of CPU). The old column was made on the first landing's sizes
+tt --schematic -j 1`` on the present circuit (commit ef37e25, whose circuit is that of 8006e37), which took
+91 s of CPU. An earlier run of the same bench, whose commit was not recorded and whose output was not kept,
+gave 1435, 0.19 %, -0.230 / -0.239 % and 0.008 % in the rows that now read 1278, 0.22 %, -0.252 / -0.261 %
+and 0.009 %, and the same figures in the others. The old column was made on the first landing's sizes
 with a deck of the same construction (four inputs, 600 ns amplify phases),
 run under build/ before the gain bench carried it. Its half-swing point is
 ±0.16 V rather than ±0.25 V, and its common-mode loops had not fully settled,
@@ -201,7 +205,10 @@ the present sizes, with M2 at four times its first area; before that change the 
 (63.6 dB at tt, 59.1 dB at ss_hot). Less gain serves here. The weight split is 0.025 % or less at every
 corner, against 0.1 % for each weight, because the feedback factor rose from 0.21 to 0.36 and the
 neutralization removed most of the part that followed the second stage's droop. The convert bench, with
-these sizes and stage 1 extracted, gives weight errors of 0.054 % or less at every corner (README, Results).
+these sizes and stage 1 extracted, gives weight errors of 0.054 % or less at every corner in the clean-clone
+run of commit 8006e37. The tt row was run again on commit ef37e25 (same circuit), and its figures agree within
+the last digit shown (62.57 dB, 1.299 dB, 0.6015 V, -0.261 %, 0.0095 %, 92 s of wall time), and the gains at the other corners agree with the opamp curves (``ota1_gain_db``) that
+convert measured in the clean-clone run of 8006e37.
 
 Until the start values and gear were added (``doc/design_failures.rst``, "Time step failures with
 trapezoidal integration"), the bench found no operating point for its gain sweep at ss_cold, and the
@@ -221,7 +228,8 @@ the same input capacitance. With the new pair the same deck gives a time
 constant of 3.4 ns (crossover 40 to 52 MHz) and no ringing: the error passes
 zero once, by 5 uV, near 40 ns, and a drift of under 10 uV follows.
 
-.. list-table:: Residue 40 ns into a 1 us amplify phase, against its final value (schematic)
+.. list-table:: Residue 40 ns into a 1 us amplify phase, against its final value (schematic, earlier
+   circuit)
    :header-rows: 1
 
    * - Corner
@@ -251,7 +259,10 @@ zero once, by 5 uV, near 40 ns, and a drift of under 10 uV follows.
 
 Each run is ``signoff sim signoff/sacora.toml settle --corner C``, with
 ``--at vdd=1.26``, ``--at vdd=1.14`` or ``--at vdd=1.14 --at temp=105`` for the
-crossed corners (``make ota-settle``, ``make ota-crossed``). The bench
+crossed corners (``make ota-settle``, ``make ota-crossed``). Those runs were made on the schematic of an earlier
+circuit, and their output was not kept, so the table was not read again. With stage 1 extracted, the clean-clone run of commit
+8006e37 gives 0.0015, 0.0089, 0.0161 and 0.0005 mV at tt, ss_cold, ss_hot and ff_hot, and the crossed
+corners on the present circuit are in ``doc/corners.rst``. The bench
 starts in stage 1's sampling phase, runs two clock cycles and then holds the
 clock low for 1 us. Note that signoff reports every figure here except
 ss_hot's as "not measured", because they lie so far under the limit that they
@@ -261,9 +272,9 @@ look like a missing unit prefix. The settle bench needs
 Loop gain with the real feedback factor
 ---------------------------------------
 
-The loop-gain bench of the project still breaks the loop where the summing node
-loses the opamp's input capacitance. We checked the margins with a short AC
-deck that is not committed: sacora_stage1 in its amplify phase (static phases,
+When this check was made, the loop-gain bench of the project broke the loop where the summing node
+lost the opamp's input capacitance. We checked the margins with a short AC
+deck that is not committed, on the schematic of an earlier circuit: sacora_stage1 in its amplify phase (static phases,
 D1 = 0) with stage 2 sampling as its load, and OTA1 wrapped in a cell that puts
 a voltage and a current injection at its input gates, at VCMFB and at VBN.
 The loop gain was formed from the two injections (Middlebrook), and each
@@ -300,7 +311,9 @@ common-mode loop was broken with the other one closed.
 
 The first landing gave 28.7 MHz and 85.9 degrees at tt in the same deck.
 Stage 2 was not checked this way. Its loop is a half-scale copy with a
-half-scale load.
+half-scale load. The loop-gain bench now cuts both stages' loops at pins that each MDAC brings out, with the
+real feedback factor and the next stage as load, and the datasheet gives its margins from the clean-clone
+run of commit 8006e37.
 
 Noise
 -----
@@ -398,12 +411,13 @@ for one group of devices at a time (instances given ``mm_ok=0`` elsewhere):
    * - CMFB1, clock generator, bias cell
      - under 0.0001
 
-The dominant contributor is M2 (6/1 um), whose threshold mismatch reaches the
+The dominant contributor is M2 (then 6/1 um), whose threshold mismatch reaches the
 input through its transconductance (0.52 of the input pair's). The opamp's own
 offset is then amplified by 1/beta at the output. With a feedback factor of
 0.21 the stage's input-referred offset was 2.3 times the opamp's, which is why
 the sum reached 7.21 mV. M2 was left at the size of its copy in the bias
-cell, and the shorter input pair brought the factor down to 1.4.
+cell, and the shorter input pair brought the factor down to 1.4. M2 has since grown to 12/2 um
+(``doc/design_failures.rst``).
 
 .. list-table:: Offset, 30 mismatch samples at tt (schematic)
    :header-rows: 1
@@ -414,13 +428,17 @@ cell, and the shorter input pair brought the factor down to 1.4.
    * - 120/1.5 um pair, 22 cycles a sample (whole run of the first landing)
      - 7.21
      - 1560
-   * - 60/0.75 um pair, 2 cycles a sample
+   * - 60/0.75 um pair, M2 at 6/1 um, 2 cycles a sample
      - 4.40
      - 350
+   * - 60/0.75 um pair, M2 at 12/2 um (clean-clone run of commit 8006e37)
+     - 2.33
+     - 229
 
 The run is ``signoff sim signoff/sacora.toml offset --corner tt --samples 30
--j 2`` (``make ota-offset``). The 30 offsets have a standard deviation of
-1.7 mV (signed), against 2.8 mV estimated for the first landing. About 5 s of
+-j 2`` (``make ota-offset``). The 30 offsets of the 4.40 mV run have a standard deviation of
+1.7 mV (signed), against 2.8 mV estimated for the first landing. The CI run keeps the offsets' magnitudes
+only, so no standard deviation was taken from it. About 5 s of
 each sample's 11.7 s is ngspice reading the models and finding the operating
 point.
 
@@ -436,7 +454,7 @@ within 10 mV only at 1.8 us (2.0 us at ff_hot), because each refresh restored
 only about a sixth of the sense charge. With refresh capacitors equal to the
 sense capacitors the loops recover in about half the time.
 
-.. list-table:: Start-up of the output common mode (schematic)
+.. list-table:: Start-up of the output common mode (schematic, earlier circuit)
    :header-rows: 1
 
    * - Corner
@@ -474,7 +492,10 @@ sense capacitors the loops recover in about half the time.
 
 The runs are ``signoff sim signoff/sacora.toml startup --corner C`` and, for
 the crossed corners, ``--at vdd=1.26``, ``--at vdd=1.14`` and ``--at vdd=1.14
---at temp=105``. The bench runs to 2.2 us at steps of up to 5 ns, which gave
+--at temp=105``, on the schematic of an earlier circuit, and their output was not kept. With stage 1
+extracted the clean-clone run of commit 8006e37 gives 1400, 1401, 1351 and 1500 ns at tt, ss_cold, ss_hot
+and ff_hot. On the present circuit tt at 1.14 V and 105 C settles, and ff at 1.14 V and 105 C does not
+(``doc/corners.rst``). The bench runs to 2.2 us at steps of up to 5 ns, which gave
 the same common mode within 0.1 mV as 1 ns steps at ss_hot and saved 20 % of
 the CPU. It integrates with gear, because trapezoidal integration stopped with
 "timestep too small" on node refp at 0.42 us at ss_cold and 1.26 V. Gear costs

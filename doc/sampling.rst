@@ -53,7 +53,8 @@ Results
 -------
 
 From the extracted layout of the stage-1 MDAC, ``signoff sim signoff/sacora.toml sampling --corner C -j 1``
-for each corner:
+for each corner. The model bench runs the same deck, and in the clean-clone run of commit 8006e37 it gave
+every delay below to the tenth of a picosecond.
 
 ========= ============ ============ =============== ========
 Corner    Least (ns)   Most (ns)    Spread (ns)     Budget
@@ -113,6 +114,7 @@ Sizing per capacitor              Spread (ns)  Note
 32/78 um, PMOS at L = 0.2 um      0.090        no gain for the wider NMOS
 ================================= ============ ===========================================
 
-The kept pair has 31 um² of NMOS and 62 um² of PMOS gate per capacitor against 24 and 72 um² before, so
+The four kept pairs have 31 um² of NMOS and 62 um² of PMOS gate (7.8 and 15.6 um² per capacitor) against
+24 and 72 um² before, so
 the charge injection and the drivers' load are about as they were. The bottom-plate switches open after
 the top plate, so their injection stays out of the sampled charge to first order.
