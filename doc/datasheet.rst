@@ -107,8 +107,8 @@ The analog pins are those of ``sacora_fe`` (``spice/sacora_fe.sp``), and the log
      - out
      - Calibration done
 
-The plan's ports table lists the logic's inputs and outputs without d1, d2 and the force outputs, which
-the RTL has. The analog force and decision pins carry one pin per bit (F1D_1, F1D_0) where the plan writes
+The ports table of "Sacora front end: architecture" (section Ports) lists the logic's pins without d1,
+d2 and the force outputs, which the RTL has. The analog force and decision pins carry one pin per bit (F1D_1, F1D_0) where the plan writes
 a bus.
 
 Operating conditions
