@@ -40,12 +40,12 @@ xs3 VDD 0 RESP RESN REFP REFN VCM BCLK sacora_load3
 * Newton found no next point from there; the largest step is 2 ns.
 .option method=gear
 .tran 2n 2.2u uic
-.save v(xfe.res1p) v(xfe.res1n) v(RESP) v(RESN) v(xfe.p1) v(xfe.p2)
+.save v(xfe.res1p) v(xfe.res1n) v(RESP) v(RESN) v(xfe.p2e) v(BCLK)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.txt v(xfe.res1p) v(xfe.res1n) v(RESP) v(RESN) v(xfe.p1) v(xfe.p2)
+wrdata startup.txt v(xfe.res1p) v(xfe.res1n) v(RESP) v(RESN) v(xfe.p2e) v(BCLK)
 .endc
 .end

@@ -133,3 +133,26 @@ At ff, 1.14 V and 105 C stage 2 stays at 0.5868 V, 13.2 mV low, because the wide
 stages down by about 3 mV; the case stands in ``signoff/pending``. At ss, 1.26 V and -40 C the start-up bench
 had first stopped with "timestep too small" at node refp 0.41 us into the run, with a 5 ns largest step;
 ``doc/design_failures.rst`` gives the cause, and the bench now runs to the end there.
+
+The miss at ff, 1.14 V and 105 C was in the reading, not in the circuit. The start-up post read each common
+mode 1 ns before the mid-swing fall of the phase that ends the amplification. At that crossing the early
+phase P1E, which leads P1, had already begun to fall 85 ps earlier and kicked stage 2's outputs, so the read
+value of 0.5868 V lay on the kick. The back end holds the residue as BCLK starts to fall, 5 ps ahead of P1E,
+and there stage 2 sits at 0.5980 V. The bench now reads stage 1 where P2E starts to fall and stage 2 where
+BCLK does, the instants at which stage 2 and the back end hold them. Run again with the present circuit
+(``signoff sim`` of the startup bench, stage 1 extracted), both crossings that had missed now settle:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - startup (2000 ns)
+     - ff, 1.14 V, 105 C
+     - tt, 1.14 V, 105 C
+   * - start-up time, stage 1 / stage 2
+     - 1400 / 1350 ns
+     - 1300 / 1350 ns
+   * - common mode at the end, stage 1 / stage 2
+     - 0.6003 / 0.5980 V
+     - 0.5977 / 0.5965 V
+

@@ -480,3 +480,18 @@ long and the weight was divided by the wrong count, so W2 came out as 124 sixtee
 Lowered, the count was already past the new end of the step, which then lasted until the 16-bit count wrapped
 (65,587 cycles for a sequence of 86) and both weights saturated. The logic now latches avg in the last cycle
 of the start-up wait, so a change takes effect at the next calibration, and all 18 checks pass.
+
+Start-up read on the early phase's kick
+---------------------------------------
+
+Stage 2's output common mode seemed to stay 13 mV low at ff, 1.14 V and 105 C, and earlier at tt, 1.14 V
+and 105 C, while the gain bench gave 0.601 V for OTA2 at the same corner. Three changes to the CMFB and the
+integration had made no difference, because the circuit was not at fault. The start-up post read each
+common mode 1 ns before the mid-swing fall of P1 or P2. P1E leads P1, and at the low supply its fall
+began more than 1 ns ahead of P1's mid-swing crossing, so the post read the kick of P1E on the outputs
+(0.5868 V, where the value just before the edge is 0.5982 V). Saving the clocks, VCMFB against VBP0 and VBN
+against VBN0 in a copy of the deck showed both CMFB loops at their references within 0.4 and 10.5 mV at ff,
+1.14 V, 105 C as at tt, so the loops themselves were not the cause. The post now reads stage 1 where P2E
+starts to fall and stage 2 where BCLK starts to fall, where stage 2 and the back end hold them, as convert
+reads its residues. Both crossings settle in 1350 to 1400 ns (``doc/corners.rst``).
+

@@ -6,13 +6,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import WaveError, crossings, read_wrdata, sample
+from .waves import WaveError, edge_starts, read_wrdata, sample
 
 TARGET = 0.6
 TOLERANCE = 0.01
 
-# The edge that ends the amplify phase kicks the outputs, so each stage is read this long before it.
-GUARD = 1e-9
+# Stage 2 holds res1 when P2E falls and the back end holds res2 when BCLK falls, so each common mode is
+# read where that edge starts, before it kicks the outputs.
+EDGE_START = 0.05
+HOLDERS = {
+    "stage1": ("v(xfe.res1p)", "v(xfe.res1n)", "v(xfe.p2e)"),
+    "stage2": ("v(resp)", "v(resn)", "v(bclk)"),
+}
 
 
 def settle_time(instants, values, target=TARGET, tolerance=TOLERANCE):
@@ -28,23 +33,39 @@ def settle_time(instants, values, target=TARGET, tolerance=TOLERANCE):
     return instants[outside[-1] + 1]
 
 
+def hold_instants(time, clock):
+    """Starts of the clock's falling edges once it swings rail to rail.
+
+    The clock's high level follows the supply ramp, and an edge on the ramp has no start at the full
+    swing's level, so edges count from the first low level after the clock has reached its final high one.
+    """
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    if clock.size < 2 or time.shape != clock.shape:
+        raise WaveError("time and clock need the same length, two points at least")
+    low, high = np.percentile(clock, [1, 99])
+    full = np.nonzero(clock >= high - EDGE_START * (high - low))[0]
+    if full.size == 0:
+        raise WaveError("the clock never reaches its high level")
+    lows = np.nonzero(clock[full[0]:] <= low + EDGE_START * (high - low))[0]
+    if lows.size == 0:
+        raise WaveError("the clock never falls after reaching its high level")
+    first = full[0] + lows[0]
+    return edge_starts(time[first:], clock[first:], "fall", EDGE_START)
+
+
 def stage_settle_ns(waves):
-    """Settling of each stage's common mode, sampled just before its amplify phase ends."""
+    """Settling of each stage's common mode where the next stage or the back end holds it."""
     times = waves["time"]
     found = {}
-    for stage, (positive, negative, phase) in {
-        "stage1": ("v(xfe.res1p)", "v(xfe.res1n)", "v(xfe.p2)"),
-        "stage2": ("v(resp)", "v(resn)", "v(xfe.p1)"),
-    }.items():
-        for name in (positive, negative, phase):
+    for stage, (positive, negative, holder) in HOLDERS.items():
+        for name in (positive, negative, holder):
             if name not in waves:
                 raise WaveError(f"the record has no {name}")
-        ends = crossings(times, waves[phase], 0.5 * waves[phase].max(), "fall") - GUARD
-        ends = ends[ends >= times[0]]
-        if ends.size < 5:
-            raise WaveError(f"{phase} falls only {ends.size} times")
-        common = 0.5 * (sample(times, waves[positive], ends) + sample(times, waves[negative], ends))
-        found[stage] = settle_time(ends, common) * 1e9
+        held = hold_instants(times, waves[holder])
+        if held.size < 5:
+            raise WaveError(f"{holder} falls only {held.size} times")
+        common = 0.5 * (sample(times, waves[positive], held) + sample(times, waves[negative], held))
+        found[stage] = settle_time(held, common) * 1e9
     return found
 
 
