@@ -29,7 +29,7 @@ Pins
 ----
 
 The analog pins are those of ``sacora_fe`` (``spice/sacora_fe.sp``), and the logic pins those of
-``sacora_cal`` (``rtl/sacora_cal.sv``). We checked each row against both files.
+``sacora_cal`` (``rtl/sacora_cal.sv``).
 
 .. list-table:: Analog pins
    :header-rows: 1
@@ -106,10 +106,6 @@ The analog pins are those of ``sacora_fe`` (``spice/sacora_fe.sp``), and the log
    * - ready
      - out
      - Calibration done
-
-The ports table of "Sacora front end: architecture" (section Ports) lists the logic's pins without d1,
-d2 and the force outputs, which the RTL has. The analog force and decision pins carry one pin per bit (F1D_1, F1D_0) where the plan writes
-a bus.
 
 Operating conditions
 --------------------
@@ -409,10 +405,6 @@ Units are those of the limit. An empty cell is a corner at which the specificati
 row. The calibrated-error rows are in 10-bit LSB of input (0.977 mV), and the weight errors in percent.
 The seven logic and flow rows have no bench yet, so this datasheet has no figure for them. They stand in
 ``signoff/pending`` and were not run.
-
-In the same run signoff printed "met on the schematic" for every row of its own table, including those
-whose bench simulated the extracted stage-1 MDAC. The source column above follows the netlists that the
-benches were given (the run folders' ``cells.spice`` hold the extraction of ``sacora_mdac1``).
 
 Rows not met
 ~~~~~~~~~~~~
