@@ -100,7 +100,25 @@ module sacora_model_tb;
     end
   endtask
 
-  task automatic run_sine(input string path);
+  // Only the two updates of drive_sine that precede each falling edge reach
+  // stage 1, which takes level and slope from them, so driving just those two
+  // gives the same codes at a hundredth of the events.
+  task automatic drive_edges(input real amplitude, input real frequency);
+    real v;
+
+    #(PERIOD / 2 - 3 * STEP / 2);
+    forever begin
+      repeat (2) begin
+        v    = amplitude * $sin(2.0 * PI * frequency * $realtime);
+        vinp = VCM + v / 2.0;
+        vinn = VCM - v / 2.0;
+        #STEP;
+      end
+      #(PERIOD - 2 * STEP);
+    end
+  endtask
+
+  task automatic run_sine(input string path, input bit sparse);
     int    average, bin, points, limit, cycles, out;
     real   dbfs;
     string text;
@@ -118,12 +136,20 @@ module sacora_model_tb;
       $fatal(1, "+avg=%0d is outside 0 to 15", average);
     if (points < 4 || bin <= 0 || 2 * bin >= points)
       $fatal(1, "+bin=%0d does not lie between DC and Nyquist of +points=%0d", bin, points);
-    if (dbfs > 0.0)
+    if (!sparse && dbfs > 0.0)
       $fatal(1, "+dbfs=%g is above full scale", dbfs);
+
+    // A histogram needs the sine to overrange both end codes, and the stages
+    // keep their residues inside the back end's range up to 1 dB above.
+    if (sparse && dbfs > 1.0)
+      $fatal(1, "+dbfs=%g is more than 1 dB above full scale", dbfs);
     avg = average[3:0];
 
     fork
-      drive_sine(0.5 * $pow(10.0, dbfs / 20.0), bin / (points * PERIOD));
+      if (sparse)
+        drive_edges(0.5 * $pow(10.0, dbfs / 20.0), bin / (points * PERIOD));
+      else
+        drive_sine(0.5 * $pow(10.0, dbfs / 20.0), bin / (points * PERIOD));
     join_none
 
     #(2 * PERIOD + 20.0) rst_n = 1'b1;
@@ -249,12 +275,14 @@ module sacora_model_tb;
     // lets the model read its own plusargs first
     #0.001;
     if (!$value$plusargs("mode=%s", mode))
-      $fatal(1, "pass +mode=sine or +mode=match");
+      $fatal(1, "pass +mode=sine, +mode=record or +mode=match");
     if (!$value$plusargs("out=%s", path))
       $fatal(1, "pass +out=FILE");
 
     if (mode == "sine")
-      run_sine(path);
+      run_sine(path, 1'b0);
+    else if (mode == "record")
+      run_sine(path, 1'b1);
     else if (mode == "match")
       run_match(path);
     else

@@ -18,3 +18,45 @@ convert-moved: netlists layout rtl
 	@mkdir -p build/records
 	set -o pipefail; SACORA_RAMP_OFFSET=0.3 signoff sim signoff/sacora.toml convert --corner tt \
 	  --out build/work/convert-moved | tee build/records/convert_moved_tt.txt
+
+# MODEL RECORDS
+# Each corner's model.params comes from the model bench's own block simulations at that corner. The
+# records then run on the model alone, so make -j2 runs two corners at once.
+MODEL_RECORDS ?= build/records/model
+MODEL_INPUTS := $(NETLISTS) $(LAYOUT_DIR)/sacora_mdac1.extracted.spice $(LAYOUT_DIR)/sacora_ota1.spice \
+                $(wildcard benches/*.sp spice/*.sp) signoff/sacora.toml \
+                $(filter-out sacora/records.py sacora/linearity.py,$(wildcard sacora/*.py))
+RECORD_TOOLS := build/icarus/sacora_model_tb.vvp sacora/records.py sacora/linearity.py sacora/realmodel.py \
+                sacora/spectrum.py
+LINEARITY_RECORDS := $(foreach corner,$(RECORD_CORNERS),$(foreach noise,on off,\
+                       $(MODEL_RECORDS)/$(corner)/linearity_noise_$(noise).txt))
+SPECTRUM_RECORDS := $(foreach corner,$(RECORD_CORNERS),$(foreach tone,nyquist low,\
+                      $(MODEL_RECORDS)/$(corner)/spectrum_$(tone).txt))
+
+.PHONY: model-params model-linearity model-spectra model-records
+model-params: $(RECORD_CORNERS:%=$(MODEL_RECORDS)/%/model.params)
+model-linearity: $(LINEARITY_RECORDS)
+model-spectra: $(SPECTRUM_RECORDS)
+model-records: model-linearity model-spectra
+
+$(MODEL_RECORDS)/%/model.params: $(MODEL_INPUTS) | rtl
+	@mkdir -p $(@D)
+	set -o pipefail; signoff sim signoff/sacora.toml model --corner $* -j 1 --out $(@D)/bench | tee $(@D)/bench.txt
+	cp $(@D)/bench/spec/model/$*/command.log $(@D)/model_bench.txt
+	cp $(@D)/bench/spec/model/$*/model.params $@
+
+$(MODEL_RECORDS)/%/linearity_noise_on.txt: $(MODEL_RECORDS)/%/model.params $(RECORD_TOOLS)
+	set -o pipefail; $(PYTHON) -m sacora.records linearity $< $(@D)/linearity_noise_on --noise on | tee $@.part
+	mv $@.part $@
+
+$(MODEL_RECORDS)/%/linearity_noise_off.txt: $(MODEL_RECORDS)/%/model.params $(RECORD_TOOLS)
+	set -o pipefail; $(PYTHON) -m sacora.records linearity $< $(@D)/linearity_noise_off --noise off | tee $@.part
+	mv $@.part $@
+
+$(MODEL_RECORDS)/%/spectrum_nyquist.txt: $(MODEL_RECORDS)/%/model.params $(RECORD_TOOLS)
+	set -o pipefail; $(PYTHON) -m sacora.records spectrum $< $(@D)/spectrum_nyquist --tone nyquist | tee $@.part
+	mv $@.part $@
+
+$(MODEL_RECORDS)/%/spectrum_low.txt: $(MODEL_RECORDS)/%/model.params $(RECORD_TOOLS)
+	set -o pipefail; $(PYTHON) -m sacora.records spectrum $< $(@D)/spectrum_low --tone low | tee $@.part
+	mv $@.part $@

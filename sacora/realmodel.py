@@ -171,6 +171,34 @@ def run_sine(params_path, folder, avg=6, seed=1, noise=True):
     return read_sine(out)
 
 
+def run_record(params_path, folder, points, signal_bin, dbfs, avg=6, seed=1, noise=True):
+    """Calibrate, then convert a coherent sine of signal_bin cycles in points samples.
+
+    The bench drives stage 1 only just before its sampling edges, which gives the codes of run_sine at
+    a fraction of its time and lets the sine overrange by up to 1 dB for a code-density record.
+    """
+    for name, value in (("points", points), ("signal_bin", signal_bin), ("avg", avg), ("seed", seed)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ModelError(f"{name} must be an integer, got {value!r}")
+    if not 0 <= avg <= 15:
+        raise ModelError(f"avg must lie from 0 to 15, got {avg}")
+    if points < 64 or not 0 < signal_bin < points / 2 or math.gcd(int(signal_bin), int(points)) != 1:
+        raise ModelError(f"bin {signal_bin} must be prime to {points} points and lie between DC and Nyquist")
+    try:
+        dbfs = float(dbfs)
+    except (TypeError, ValueError):
+        raise ModelError(f"dbfs must be a number, got {dbfs!r}") from None
+    if not math.isfinite(dbfs) or dbfs > 1.0:
+        raise ModelError(f"dbfs must be finite and at most +1 dB, got {dbfs}")
+    folder = Path(folder)
+    out = folder / "record.txt"
+    out.unlink(missing_ok=True)
+    _simulate(folder, ["+mode=record", f"+params={Path(params_path).resolve()}", f"+out={out.name}",
+                       f"+points={points}", f"+bin={signal_bin}", f"+dbfs={dbfs!r}", f"+avg={avg}",
+                       f"+seed={seed}", f"+noise={int(bool(noise))}"])
+    return read_sine(out, points)
+
+
 def run_match(params_path, folder, vin, d1, d2):
     """Residues and own decisions of the model, noise off, with its MDACs taking the given decisions."""
     try:
