@@ -100,9 +100,9 @@ module sacora_model_tb;
     end
   endtask
 
-  // Only the two updates of drive_sine that precede each falling edge reach
-  // stage 1, which takes level and slope from them, so driving just those two
-  // gives the same codes at a hundredth of the events.
+  // Stage 1 takes level and slope from the two updates of drive_sine that
+  // precede each falling edge, so driving only those two gives the same codes
+  // with far fewer events.
   task automatic drive_edges(input real amplitude, input real frequency);
     real v;
 

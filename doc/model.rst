@@ -207,6 +207,163 @@ tracking delay's spread (0.092 ns) sets the SFDR at 63 dB and costs about 1.6 dB
 noise is highest and gives the lowest SNR. The model's stage-2 residue lies within 0.14 mV of the transistors' at every corner,
 against 1.5 mV.
 
+Long records
+------------
+
+The records that are too long for CI run on the model by hand, through make targets in ``mk/records.mk``.
+Each corner's parameters come from the model bench's own block simulations at that corner
+(``signoff sim signoff/sacora.toml model --corner C -j 1``, whose ``model.params`` is copied from the run
+folder), and each record then calibrates at avg = 6 with seed 1 before it converts.
+
+The long records use the bench's record mode. It drives the input only at the two updates ahead of each
+falling edge, where stage 1 takes its level and slope, so it gives the sine mode's codes exactly (a test
+compares the two on a 4096-point record with noise and tracking delay) in under a tenth of its CPU time.
+It also lets the sine rise up to 1 dB above full scale, which a code-density record needs.
+
+Code density
+~~~~~~~~~~~~
+
+``make model-linearity`` converts 2^20 (1,048,576) samples of a coherent sine of 1031 cycles (9.8 kHz)
+at +0.3 dBFS, once with the model's noise on and once with it off. The sine overranges both end codes, and
+the transition into code k is taken as -cos(pi H_k / N), where H_k counts the samples below code k.
+DNL covers codes 1 to 1022, and INL is the distance of each transition from the line through the first
+and the last. A code near mid-scale collects about 630 hits, so even independent hits would place a code
+width within 0.04 LSB (one standard deviation). The low frequency keeps the tracking delay out, so these
+are static figures. ``linearity.txt`` in each record's folder lists the hits, DNL and INL of every code.
+
+.. list-table:: Code density on the model, ``make -j2 model-records`` at commit 38cd156
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - DNL, max and min (LSB), noise on
+     - +0.102, -0.103
+     - +0.092, -0.105
+     - +0.075, -0.124
+     - +0.136, -0.114
+   * - INL, max and min (LSB), noise on
+     - +0.116, -0.102
+     - +0.116, -0.091
+     - +0.139, -0.129
+     - +0.125, -0.100
+   * - DNL, max and min (LSB), noise off
+     - +0.081, -0.065
+     - +0.099, -0.065
+     - +0.088, -0.065
+     - +0.056, -0.064
+   * - INL, max and min (LSB), noise off
+     - +0.081, -0.065
+     - +0.064, -0.051
+     - +0.092, -0.090
+     - +0.062, -0.045
+   * - Missing codes, noise on and off
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Fewest hits of codes 1 to 1022, noise on
+     - 570
+     - 568
+     - 557
+     - 568
+   * - W1, W2 (codes), noise on
+     - 3262.12, 1634.75
+     - 3260.19, 1634.38
+     - 3253.44, 1632.69
+     - 3258.62, 1633.81
+   * - W1, W2 (codes), noise off
+     - 3262.0, 1634.5
+     - 3260.0, 1633.5
+     - 3253.0, 1632.0
+     - 3259.0, 1633.5
+   * - CPU seconds (user + sys), noise on and off
+     - 118, 78
+     - 119, 90
+     - 116, 90
+     - 122, 77
+
+An output code spans 12.8 back-end codes, so a fifth of the codes are 12 wide, which gives the DNL of
+-0.0625 LSB seen at every corner with the noise off. The largest DNL lies at the stage-1 transitions
+(near codes 385 and 639) at tt and ss_hot, and at stage-2 transitions (near codes 193 and 833) at ss_cold.
+With the noise off the calibration is not dithered, so its weights fall on half back-end codes and these
+peaks move from corner to corner. With the noise on, W1 lies 0.7 to 2.3 back-end codes (0.02 to 0.07 %)
+below G2 Vdac1 times 4096/1.25 V from the corner's parameters, and the hits of a code scatter by about
+0.02 LSB. No record shows a missing code.
+
+Spectra
+~~~~~~~
+
+``make model-spectra`` converts 65536 points at -0.5 dBFS with the noise on, at 4.978 MHz (bin 32623) and
+at 1.000 MHz (bin 6553). The figures are taken as in the model bench.
+
+.. list-table:: 65536-point spectra on the model, ``make -j2 model-records`` at commit 38cd156
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - sndr_db at 4.978 MHz
+     - 59.27
+     - 58.06
+     - 58.77
+     - 58.73
+   * - snr_db at 4.978 MHz
+     - 59.42
+     - 59.71
+     - 59.07
+     - 58.75
+   * - sfdr_db at 4.978 MHz
+     - 74.2
+     - 63.4
+     - 70.7
+     - 82.8
+   * - enob at 4.978 MHz
+     - 9.55
+     - 9.35
+     - 9.47
+     - 9.46
+   * - sndr_db at 1.000 MHz
+     - 59.39
+     - 59.61
+     - 59.01
+     - 58.74
+   * - snr_db at 1.000 MHz
+     - 59.41
+     - 59.72
+     - 59.05
+     - 58.76
+   * - sfdr_db at 1.000 MHz
+     - 85.6
+     - 76.5
+     - 81.4
+     - 86.8
+   * - enob at 1.000 MHz
+     - 9.57
+     - 9.61
+     - 9.51
+     - 9.47
+   * - CPU seconds (user + sys), 4.978 and 1.000 MHz
+     - 7.6, 8.6
+     - 7.4, 8.0
+     - 7.9, 9.0
+     - 7.2, 7.0
+
+The 65536-point SNDR near Nyquist lies within 0.12 dB of the model bench's 4096-point figure at every
+corner, and every figure meets the specification's 57 dB. At ss_cold the SFDR rises by 13 dB from 4.978 to
+1.000 MHz, close to the 14 dB that an error in proportion to the input's slope would give, so the tracking
+delay sets it at both frequencies.
+
+These figures come from the model with parameters from transistor simulations, stage 1 extracted, and its
+noise is an estimate. ``make -j2 model-records`` made both tables in one run of 10.2 minutes on two cores,
+1205 CPU seconds (user + sys), of which the model bench printed 69 to 81 s a corner.
+
 Planted fault
 -------------
 
