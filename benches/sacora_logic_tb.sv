@@ -122,11 +122,8 @@ module sacora_logic_tb;
     return STARTUP + 6 * (SKIP + (1 << average));
   endfunction
 
-  // Releases reset after a rising edge and counts rising edges until ready
-  task automatic release_reset(output int cycles);
-    @(posedge clk);
-    #20 rst_n = 1'b1;
-    cycles = 0;
+  // Counts on the rising edges since reset was released, until ready
+  task automatic wait_ready(inout int cycles);
     do begin
       @(posedge clk);
       cycles++;
@@ -134,6 +131,14 @@ module sacora_logic_tb;
       if (cycles > length(15) + 8)
         $fatal(1, "ready never rose");
     end while (!ready);
+  endtask
+
+  // Releases reset after a rising edge and counts rising edges until ready
+  task automatic release_reset(output int cycles);
+    @(posedge clk);
+    #20 rst_n = 1'b1;
+    cycles = 0;
+    wait_ready(cycles);
   endtask
 
   task automatic assert_reset();
@@ -269,13 +274,7 @@ module sacora_logic_tb;
         cycles++;
       end
       #30 avg = moved[3:0];
-      do begin
-        @(posedge clk);
-        cycles++;
-        #1;
-        if (cycles > length(15) + 8)
-          $fatal(1, "ready never rose");
-      end while (!ready);
+      wait_ready(cycles);
       check(cycles == length(average), $sformatf("avg_step%0d_length", step + 1),
             $sformatf("%0d cycles with avg moved to %0d, expected %0d", cycles, moved, length(average)));
       check(w1 == reference1[average] && w2 == reference2[average], $sformatf("avg_step%0d_weights", step + 1),

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -23,18 +22,6 @@ POINTS = 4096
 PERIOD = 100e-9
 AMPLITUDE = 0.5 * 10 ** (-0.5 / 20)
 SIGNAL_POWER = AMPLITUDE ** 2 / 2
-
-
-@pytest.fixture(scope="module")
-def image():
-    for tool in ("make", "iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed, so the model cannot be simulated")
-    result = subprocess.run(["make", "-s", "build/icarus/sacora_model_tb.vvp"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"building the model bench failed:\n{result.stdout}{result.stderr}")
-    return realmodel.IMAGE
 
 
 def _decide(v):

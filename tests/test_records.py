@@ -1,29 +1,16 @@
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sacora import realmodel, records
+from sacora import records
 from sacora.realmodel import ModelError, run_record, run_sine
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 IDEAL = CASES / "model_ideal.params"
 NOISE_DELAY = CASES / "model_noise_delay.params"
-
-
-@pytest.fixture(scope="module")
-def image():
-    for tool in ("make", "iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed, so the model cannot be simulated")
-    result = subprocess.run(["make", "-s", "build/icarus/sacora_model_tb.vvp"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"building the model bench failed:\n{result.stdout}{result.stderr}")
-    return realmodel.IMAGE
 
 
 def _printed(text):
