@@ -1,0 +1,3 @@
+current_design sacora_cal
+set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -cell_delay -late 1.0500
