@@ -34,9 +34,6 @@ export PLACE_DENSITY = 0.5
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# With 30 ns of setup slack, placement need not be timing driven.
-export GPL_TIMING_DRIVEN = 0
-
 # CLOCK TREE
 # Liberty's fanout limit of 8 holds on the clock nets too.
 export CTS_CLUSTER_SIZE = 8
