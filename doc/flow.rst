@@ -88,8 +88,8 @@ Cells (fill cells aside)        2708
 Cell area                       28805 um²
 =============================== ============ ====================
 
-The hold slack is 0.23 ns at the slow corner. The bench took 400 s of CPU (398 s wall), 267 s of it in
-detailed routing, which needs five iterations from 537 violations. This is over the plan's budget of
+The hold slack is 0.23 ns at the slow corner. The bench took 400 s of CPU (398 s wall), 262 s of it in
+detailed routing, which starts from 537 violations. This is over the plan's budget of
 6 CPU-minutes for the flow.
 
 What is not covered
