@@ -37,15 +37,22 @@ module sacora_cal (
 
   typedef enum logic [1:0] {START, CAL2, CAL1, DONE} state_t;
 
-  // Thermometer code as a signed weight term (a forced 10 counts as +1)
+  // Thermometer code as a signed weight term (a forced 10 counts as +1). A
+  // negative term is left one short, its ones' complement, and the missing
+  // one enters the sum in a free low bit of the back-end code, which saves
+  // a negating adder.
   function automatic logic signed [19:0] weigh(input logic [16:0] weight,
                                                input logic [1:0] code);
     if (code[1])
-      weigh = $signed({3'b000, weight});
+      weigh = {3'b000, weight};
     else if (code[0])
       weigh = '0;
     else
-      weigh = -$signed({3'b000, weight});
+      weigh = {3'b111, ~weight};
+  endfunction
+
+  function automatic logic minus(input logic [1:0] code);
+    return code == 2'b00;
   endfunction
 
   // INPUT CAPTURE
@@ -91,7 +98,6 @@ module sacora_cal (
   logic               last;
   logic signed [19:0] term;
   logic signed [35:0] acc_next;
-  logic [35:0]        half;
   logic signed [35:0] quotient;
   logic [16:0]        weight_new;
 
@@ -101,7 +107,7 @@ module sacora_cal (
   assign last        = count == SKIP + samples - 1;
 
   // Stage 1 is weighed through the corrected stage 2
-  assign term = (state == CAL1) ? $signed({4'b0000, b, 4'b0000}) + weigh(w2, d2_fall)
+  assign term = (state == CAL1) ? $signed({4'b0000, b, 3'b000, minus(d2_fall)}) + weigh(w2, d2_fall)
                                 : $signed({4'b0000, b, 4'b0000});
 
   // The zero step is held as long as the others, but its sum does not enter the weight
@@ -113,9 +119,9 @@ module sacora_cal (
       acc_next = acc - term;
   end
 
-  // Weight = (S(-1) - S(+1)) / 2N, rounded half up by adding N before the shift
-  assign half     = 36'd1 << avg_held;
-  assign quotient = (acc_next + $signed(half)) >>> ({1'b0, avg_held} + 5'd1);
+  // Weight = (S(-1) - S(+1)) / 2N, rounded half up: adding N before the shift by avg + 1
+  // gives the same result as adding one between a shift by avg and a shift by one.
+  assign quotient = ((acc_next >>> avg_held) + 36'sd1) >>> 1;
 
   assign weight_new = (quotient < 0)            ? 17'd0
                     : (quotient > 36'sd131071) ? 17'd131071
@@ -209,12 +215,15 @@ module sacora_cal (
   logic signed [24:0] scaled;
   logic signed [14:0] code;
 
-  assign y = weigh(w1, d1_aligned) + weigh(w2, d2_aligned)
-           + $signed({4'b0000, b_aligned, 4'b0000});
+  logic [1:0] carries;
 
-  // 12.8 back-end codes per output code, rounded half up, then clipped
-  assign scaled = (y - 25'sd32768) * 25'sd5 + 25'sd512;
-  assign code   = (scaled >>> 10) + 25'sd512;
+  assign carries = {minus(d1_aligned) & minus(d2_aligned), minus(d1_aligned) ^ minus(d2_aligned)};
+  assign y = $signed({4'b0000, b_aligned, 2'b00, carries}) + weigh(w1, d1_aligned) + weigh(w2, d2_aligned);
+
+  // 12.8 back-end codes per output code, rounded half up, then clipped:
+  // ((y - 32768) * 5 + 512) / 1024 + 512 with its constants taken together
+  assign scaled = y * 25'sd5 + 25'sd360960;
+  assign code   = scaled >>> 10;
 
   assign dout = (code < 0)           ? 10'd0
               : (code > 15'sd1023) ? 10'd1023
