@@ -75,8 +75,10 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - high
      - The logic's clock is CLK with the same polarity. D2 is captured on the falling edge and D1 and B on
        the rising edge, each half a cycle after it changed. The stage-2 forces change on the falling edge.
-     - ``tests/test_cal_logic.py`` and ``convert``. The flow's input and output delays are pending with the
-       flow.
+     - ``tests/test_cal_logic.py`` and ``convert``, and ``flow`` (flow_setup, flow_hold at the slow and fast
+       corners), whose constraints launch D1 and B up to 10 ns after the fall for the rise, D2 up to 10 ns
+       after the rise for the fall, and require each force 20 ns ahead of the edge at which its stage uses
+       it (``flow/constraint.sdc``, ``doc/flow.rst``).
    * - 10
      - A logic that left the weights at their ideal values would pass convert with equal capacitors, while a
        1 % ratio error on silicon needs W1 to move by 33 codes.

@@ -17,6 +17,8 @@ from .waves import WaveError, edge_starts, read_wrdata
 SAMPLE_CAPACITANCE = {1: 1.0e-12, 2: 0.5e-12}
 VREF = 0.5
 SIGNAL_BIN = 2039
+POINTS = 4096
+DBFS = -0.5
 AVERAGE = 6
 SEED = 1
 
@@ -187,7 +189,8 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         path, found, notes, seconds = model_parameters(root, folder)
-        record = realmodel.run_sine(path, folder / "sine", avg=AVERAGE, seed=SEED, noise=True)
+        record = realmodel.run_record(path, folder / "sine", POINTS, SIGNAL_BIN, DBFS, avg=AVERAGE, seed=SEED,
+                                      noise=True)
         figures = spectrum_figures(record.codes)
     except (ModelBenchError, BlockError, MeasureError, WaveError, realmodel.ParamError, realmodel.ModelError,
             noise.NoiseError, thresholds.MeasurementError, transfer.TransferError, ota_curve.CurveError,

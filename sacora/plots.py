@@ -14,7 +14,7 @@ from .waves import WaveError
 SOURCES = {
     "cal_error": ("convert", "convert.txt and cosim.log of the ramp"),
     "residue": ("convert", "convert.txt and cosim.log of the ramp"),
-    "spectrum": ("model", "sine/sine.txt, the 4096 DOUT codes of the sine"),
+    "spectrum": ("model", "sine/record.txt, the 4096 DOUT codes of the sine"),
     "loop_gain": ("loopgain", "loop_stage1_*.txt and loop_stage2_*.txt"),
 }
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -72,7 +72,7 @@ def power_spectrum_dbfs(codes):
 
 def read_sine(folder):
     """Codes of the model bench's sine and the SNDR taken from them, as the bench takes it."""
-    path = Path(folder) / "sine" / "sine.txt"
+    path = Path(folder) / "sine" / "record.txt"
     try:
         codes = realmodel.read_sine(path).codes
         return codes, spectrum.sndr_db(codes, model.SIGNAL_BIN)

@@ -100,24 +100,24 @@ def test_spectrum_level_of_half_scale_sine():
 
 
 def test_sine_sndr_is_quantization_limited(tmp_path):
-    write_sine(tmp_path / "sine" / "sine.txt", sine_codes(511.0))
+    write_sine(tmp_path / "sine" / "record.txt", sine_codes(511.0))
     codes, sndr = plots.read_sine(tmp_path)
     assert codes.size == 4096
     assert 61.0 < sndr < 62.5
-    write_sine(tmp_path / "sine" / "sine.txt", sine_codes(255.5))
+    write_sine(tmp_path / "sine" / "record.txt", sine_codes(255.5))
     _, half = plots.read_sine(tmp_path)
     assert sndr - half == pytest.approx(6.0, abs=0.6)
 
 
 def test_sine_missing_or_garbled_fails(tmp_path):
-    with pytest.raises(plots.PlotError, match="sine.txt"):
+    with pytest.raises(plots.PlotError, match="record.txt"):
         plots.read_sine(tmp_path)
     codes = list(sine_codes(511.0))
     codes[100] = 1024
-    write_sine(tmp_path / "sine" / "sine.txt", codes)
+    write_sine(tmp_path / "sine" / "record.txt", codes)
     with pytest.raises(plots.PlotError, match="not a 10-bit code"):
         plots.read_sine(tmp_path)
-    write_sine(tmp_path / "sine" / "sine.txt", sine_codes(511.0)[:-1])
+    write_sine(tmp_path / "sine" / "record.txt", sine_codes(511.0)[:-1])
     with pytest.raises(plots.PlotError, match="lines"):
         plots.read_sine(tmp_path)
 
