@@ -495,3 +495,30 @@ against VBN0 in a copy of the deck showed both CMFB loops at their references wi
 starts to fall and stage 2 where BCLK starts to fall, where stage 2 and the back end hold them, as convert
 reads its residues. Both crossings settle in 1350 to 1400 ns (``doc/corners.rst``).
 
+Calibration logic flow over its CPU budget
+------------------------------------------
+
+The first pass of the calibration logic through the OpenROAD flow did not place: speed-oriented mapping
+gave 37,900 um² of cells, and global placement stopped at 140 % utilisation in a 180 um core. Area-oriented
+synthesis (28,200 um²) in a 260 um core placed it, but routing then took 1545 CPU-seconds with 1501
+violations after the first pass and a slow pin access on the platform's own tracks. Tracks on the cell grid,
+a placement density of 0.5 and one free site beside each cell brought the whole flow to 400 CPU-seconds,
+262 of them in detailed routing, against the plan's 6 CPU-minutes. The router's first pass leaves about 550
+violations, nearly all spacing and shorts between via pads on Metal2, and needs three more passes.
+
+Further attempts, each a whole run of the flow bench (``signoff sim``), did not bring it under:
+
+- Two free sites beside each cell: about 410 s.
+- Routing up to Metal4 only, a placement density of 0.4, and a smaller, denser die: each slower.
+- Vias inside Metal1 pins: global routing stops with "No access point" on an ``sg13g2_nand4_1`` input.
+- The logic written with one adder less in the weight division and none for negative weight terms (8 %
+  fewer cells, the same outputs as before on every cycle of a 2,000,000-cycle random comparison): 405 s,
+  with the same four router passes.
+- Two threads: 469 s. Routing up to TopMetal1: 510 s. A global-routing layer adjustment of 0.5 or 0.15
+  instead of 0.3: 494 s and 563 s. These three ran beside two other flows on the same machine.
+
+The flow keeps one thread, the 0.3 adjustment and the smaller logic. The model bench now drives its sine
+only at the two updates before each stage-1 sample, which gives the same codes and figures (59.3376 dB at
+tt) in 68 s instead of 75 to 98 s a corner, and takes back the flow's excess over its line at the four
+corners and again in the planted comparator fault's rerun.
+

@@ -15,7 +15,10 @@ brings its feedback and common-mode loops out on pairs of pins that the stage jo
 bench can cut them. The stage-1 MDAC is drawn in Magic, and every bench simulates its extraction. The other
 blocks are schematics with estimated wire loads. A real-number SystemVerilog model of both stages and the back
 end takes its parameters from block simulations on transistors at each corner and converts a sine near
-Nyquist for the SNDR row.
+Nyquist for the SNDR row. The calibration logic is checked around that model by a self-checking testbench
+and a reset test in Icarus, and goes through the PDK's stock OpenROAD flow at slow and fast corners.
+`doc/datasheet.rst` gives the pins, operating conditions, calibration sequence and every row at every
+corner.
 
 ```
 VINP/VINN ──► STAGE 1 ──res1──► STAGE 2 ──res2──► back-end quantizer (12 b)
@@ -112,7 +115,13 @@ with the machine image. Two commands do the rest on a fresh machine:
 | `make convert` | The main job: installs the Python packages, builds the netlists and the logic, and runs the whole front end on transistors at tt, powering up, calibrating and converting the ramp |
 | `make test` | The tests: measurement and logic tests (pytest), then `signoff run` on `signoff/sacora_mdac1.toml` and `signoff/sacora.toml`, then prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs its packages and calls `make test`.
+CI runs `.ci/run`, which installs its packages and calls `make test`. The Python packages (pytest, NumPy
+and matplotlib) come from PyPI through `make setup`.
+
+Other targets run parts by hand: `make logic` (the logic's testbench and reset test), `make flow` (the
+OpenROAD flow of the logic), `make model-records` (the model's code-density and long-spectrum records at
+the four corners, `doc/model.rst`), `make plots` (the datasheet's plots from a run's folders) and the design
+records in `mk/records.mk` and `mk/ota.mk`.
 
 `make convert` takes about 20 minutes of CPU. It first runs the model's block simulations at tt (about a
 minute), then the transistor ramp. While ngspice runs it prints the simulated clock cycle every 20 cycles
@@ -144,8 +153,10 @@ failing item is listed in `signoff/pending`, which CI prints. The locked limits 
 | `spice/` | MDACs, stages and the front end |
 | `layout/` | Magic Tcl scripts of the stage-1 MDAC and its parts, and the PNG writer |
 | `rtl/` | Calibration logic |
+| `flow/` | Configuration, constraints and hooks of the OpenROAD flow of the calibration logic |
 | `model/` | Real-number model of one stage and of both stages with the back end |
-| `benches/` | ngspice decks (the locked rows' benches and the model's block decks), the stage-3 load, the cosimulation wrapper and the model's testbench |
-| `sacora/` | Measurement code, the convert bench and the model bench |
+| `benches/` | ngspice decks (the locked rows' benches and the model's block decks), the stage-3 load, the cosimulation wrapper, the model's testbench, and the logic's self-checking testbench and reset test |
+| `sacora/` | Measurement code, the convert, model, logic and flow benches, the model's long records and the datasheet plots |
+| `mk/` | Make targets of the design records, the flow and the plots |
 | `tests/` | Tests of the measurements and of the logic, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design notes, records and the design review |
