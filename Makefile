@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
