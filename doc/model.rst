@@ -98,7 +98,7 @@ cycles in 4096 samples (4.978 MHz at 10 MS/s) at -0.5 dBFS. It prints sndr_db fr
 snr_db, sfdr_db and enob, the weights and every parameter. The spectrum leaves out DC, and snr_db leaves
 out the harmonics 2 to 9 folded into the first Nyquist zone. The bench drives the sine in the record mode
 described under Long records, which gives the same codes as a sine updated every 0.25 ns (59.3376 dB at tt
-both ways) in 68 s of CPU at tt instead of 75 s.
+both ways) and takes the Icarus run from about 7.5 s to 0.6 s of CPU.
 
 convert runs the stage transfer, the opamp curve and the noise deck (for the loops) at its corner before
 the transistor ramp. After the ramp the model, with its noise off, comparators at +-Vref/4 and no tracking
