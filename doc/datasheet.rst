@@ -180,7 +180,7 @@ avg = 0, because its transistor run has no noise, and the model bench at avg = 6
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 8006e37 (``.ci/run`` with an empty HOME,
+Every figure below comes from the clean-clone CI run of commit 19835dd (``.ci/run`` with an empty HOME,
 which runs ``make test`` and so ``signoff run signoff/sacora.toml``, on 8 cores). In that run the stage-1
 MDAC is simulated from its extracted layout (Magic's capacitance-only extraction with the fingers joined)
 and every other block from its schematic. The source column says which. The model rows come from the
@@ -188,7 +188,7 @@ real-number model with parameters from block simulations at the same corner, wit
 its noise is an estimate from ``.noise`` and kT/C. The offset and threshold rows give the worst of 30
 mismatch samples.
 
-.. list-table:: Rows of the specification at every corner (clean-clone run of commit 8006e37)
+.. list-table:: Rows of the specification at every corner (clean-clone run of commit 19835dd)
    :header-rows: 1
    :widths: 24 11 9 9 9 9 16 13
 
@@ -291,8 +291,8 @@ mismatch samples.
    * - Start-up of the output common mode (startup)
      - at most 2000 ns
      - 1400
-     - 1401
-     - 1351
+     - 1400
+     - 1300
      - 1500
      - stage 1 extracted, stage 2 schematic
      - met
@@ -346,65 +346,66 @@ mismatch samples.
      - not met at ss_cold, ss_hot and ff_hot
    * - Logic bench, failed checks (logic_bench)
      - at most 0
-     - not yet run
+     - 0
      -
      -
      -
      - RTL around the model
-     - not yet run
+     - met
    * - Logic bench, checks made (logic_checks)
      - at least 100
-     - not yet run
+     - 695
      -
      -
      -
      - RTL around the model
-     - not yet run
+     - met
    * - Output bits unknown after reset (reset)
      - at most 0
-     - not yet run
+     - 0
      -
      -
      -
      - RTL in Icarus
-     - not yet run
+     - met
    * - Routing violations (flow_violations)
      - at most 0
-     - not yet run
+     - 0
      -
      -
      -
-     - OpenROAD flow
-     - not yet run
+     - routed layout of the logic
+     - met
    * - Worst setup slack, slow and fast corners (flow_setup)
      - at least 0 ns
-     - not yet run
+     - 28.7
      -
      -
      -
-     - OpenROAD flow
-     - not yet run
+     - routed layout, OpenRCX and OpenSTA
+     - met
    * - Worst hold slack, slow and fast corners (flow_hold)
      - at least 0 ns
-     - not yet run
+     - 0.11
      -
      -
      -
-     - OpenROAD flow
-     - not yet run
+     - routed layout, OpenRCX and OpenSTA
+     - met
    * - Timing derate (flow_derate)
      - at least 5 %
-     - not yet run
+     - 5
      -
      -
      -
-     - OpenROAD flow
-     - not yet run
+     - flow constraints as OpenSTA holds them
+     - met
 
 Units are those of the limit. An empty cell is a corner at which the specification does not state the
 row. The calibrated-error rows are in 10-bit LSB of input (0.977 mV), and the weight errors in percent.
-The seven logic and flow rows have no bench yet, so this datasheet has no figure for them. They stand in
-``signoff/pending`` and were not run.
+The logic and flow rows are judged once, at tt, because no transistor corner bears on them. The logic bench
+calibrates the model with fixed parameters (``tests/cases/logic.params``), and the flow times the routed
+logic at the standard cells' own slow and fast corners (``doc/flow.rst``).
 
 Rows not met
 ~~~~~~~~~~~~
@@ -413,9 +414,6 @@ Rows not met
   and ff_hot (58.7 dB), from the model with estimated noise. At ss_cold the spread of stage 1's tracking
   delay sets the SFDR at 63.3 dB. At the other corners the SNR sets it, and the opamps' noise stands at two
   to three times its budget (``doc/model.rst``, ``doc/ota_gain.rst``).
-- Start-up at ff, 1.14 V and 105 C (an own check outside the locked corners, stage 1 extracted) is not met.
-  Stage 2's output common mode is still at 0.5868 V, 13.2 mV from 0.6 V, at the end of the 2.2 us run
-  (``signoff sim`` of the startup bench at ff_hot with ``--at vdd=1.14``, ``doc/corners.rst``).
 
 Further figures of the same run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -454,12 +452,21 @@ The drawn MDAC alone passes ``signoff run signoff/sacora_mdac1.toml`` in the sam
 162 devices and 34 ports matched by LVS, and 5.0 fF between the wiring capacitances of the two summing
 nodes (109.0 and 104.0 fF, at most 10 fF apart).
 
+Outside the four corners, the start-up bench gives 1400 ns at ff, 1.14 V and 105 C and 1350 ns at tt,
+1.14 V and 105 C, with stage 1 extracted (``signoff sim`` with ``--at``, commit eefd0a2,
+``doc/corners.rst``).
+
+The calibration logic routes to 2498 cells and 27,648 um² of standard-cell area on a 300 x 300 um die in the
+same run. Its worst setup slack is 28.7 ns at the slow corner (29.5 ns fast) and its worst hold slack
+0.11 ns at the fast corner (0.27 ns slow) with the 5 % derate, taken from OpenSTA on the OpenRCX extraction
+of the routed layout. No DRC deck or LVS of signoff's own was run on that layout (``doc/flow.rst``).
+
 Plots
 -----
 
 The plots are made by ``make plots`` (``python3 -m sacora.plots BUILD doc/plots``) from the run folders
 that ``signoff run`` leaves in ``build/signoff/sacora/spec``. Those in ``doc/plots`` were made from the
-clean-clone run of commit 8006e37, and each names that run at its foot.
+clean-clone CI run of commit 19835dd, and each names that run at its foot.
 
 .. image:: plots/cal_error.png
 
