@@ -74,23 +74,31 @@ can't read, fails the bench.
 Results
 -------
 
-The figures below come from the extracted layout (OpenRCX with the platform's rules) of the run
-``signoff sim signoff/sacora.toml flow`` at commit 7ed23ac:
+The figures below come from the extracted layout (OpenRCX with the platform's rules) in the clean-clone CI
+run of commit 19835dd, where ``signoff run signoff/sacora.toml`` ran the flow bench:
 
 =============================== ============ ====================
 Figure                          Value        Specification
 =============================== ============ ====================
 Routing violations              0            at most 0
-Worst setup slack (slow, fast)  29.46 ns     at least 0
-Worst hold slack (fast)         0.09 ns      at least 0
+Worst setup slack (slow)        28.7 ns      at least 0
+Worst hold slack (fast)         0.11 ns      at least 0
 Derate                          5 %          at least 5 %
-Cells (fill cells aside)        2708
-Cell area                       28805 um²
+Cells (fill cells aside)        2498
+Cell area                       27648 um²
 =============================== ============ ====================
 
-The hold slack is 0.23 ns at the slow corner. The bench took 400 s of CPU (398 s wall), 262 s of it in
-detailed routing, which starts from 537 violations. This is over the plan's budget of
-6 CPU-minutes for the flow.
+The setup slack is 29.5 ns at the fast corner and the hold slack 0.27 ns at the slow one. The hold slack
+sits near the flow's hold margin of 0.1 ns, because the repair stops once that margin is met.
+
+The bench's CPU time is over the plan's 6 CPU-minutes for the flow. Alone on the machine it took 405 s
+(392 s user and 16 s system, 403 s wall, commit 978d29f's logic with the same settings), 283 s of it in
+detailed routing, whose first pass leaves 572 violations and which needs three more. In the CI run it
+shared 8 cores with the other benches and took 561 s. ``doc/design_failures.rst`` lists the settings that
+were tried.
+
+Before the logic lost its negating adders (commit 978d29f), the same flow gave 2708 cells, 28805 um², 29.46
+ns of setup and 0.09 ns of hold slack in 400 s of CPU (commit 7ed23ac).
 
 What is not covered
 -------------------
