@@ -38,8 +38,8 @@ The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-onl
 joined), and every other block from its schematic with estimated wire loads. The SNDR rows come from the
 real-number model with each corner's parameters, and its noise is an estimate. Every figure below was made
 by the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
-8006e37 under `.ci/run`, on this machine (8 cores). Rows that are not met, and parts not built yet, stand in
-`signoff/pending`.
+19835dd under `.ci/run`, on this machine (8 cores), which ended in SIGNOFF PASS. Rows that are not met
+stand in `signoff/pending`. `doc/datasheet.rst` gives the same table with each row's source.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -53,62 +53,76 @@ by the whole run of `signoff run signoff/sacora.toml` that `make test` started i
 | Stage-1 phase margin | at least 60 deg | 86.8 | 87.8 | 87.9 | 84.4 | met, stage 1 extracted |
 | Stage-2 phase margin | at least 60 deg | 89.0 | 89.8 | 89.9 | 86.9 | met |
 | Common-mode phase margin | at least 60 deg | 97.0 | 89.8 | 96.6 | 103.6 | met, stage 1 extracted |
-| Start-up of the output common mode | at most 2000 ns | 1400 ns | 1401 ns | 1351 ns | 1500 ns | met |
+| Start-up of the output common mode | at most 2000 ns | 1400 ns | 1400 ns | 1300 ns | 1500 ns | met, stage 1 extracted |
 | Untrimmed offset, 30 samples | at most 6 mV | 2.33 mV worst | | | | met |
 | Comparator threshold error, 30 samples | at most 40 mV | | 13.5 mV worst | | | met |
 | Power at 10 MS/s | at most 3.0 mW | 1.93 mW | | | | met |
 | Model's stage-2 residue against the transistors' | at most 1.5 mV | 0.078 mV | 0.126 mV | 0.134 mV | 0.136 mV | met, stage 1 extracted |
 | SNDR near Nyquist (model) | at least 57 dB | 59.3 dB | 58.1 dB | 58.9 dB | 58.7 dB | met, noise estimated |
 | SNDR, stretch (model) | at least 59 dB | 59.3 dB | 58.1 dB | 58.9 dB | 58.7 dB | met at tt only |
-| Logic bench, reset test, flow | | | | | | not built yet |
+| Calibrated error, stretch | at most 0.6 LSB | 0.054 LSB | 0.055 LSB | 0.071 LSB | 0.062 LSB | met |
+| Logic bench around the model: failed checks / checks made | 0 / at least 100 | 0 / 695 | | | | met (RTL) |
+| Output bits unknown after reset | at most 0 | 0 | | | | met (RTL) |
+| Flow: routing violations | at most 0 | 0 | | | | met (routed logic) |
+| Flow: worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 28.7 / 0.11 ns | | | | met (routed logic) |
+| Flow: derate | at least 5 % | 5 % | | | | met |
 
 The loop gains are measured by double injection at pins that each MDAC brings out for the purpose, with stage
 2 or the stage-3 network as load. The drawn MDAC alone passes `signoff run signoff/sacora_mdac1.toml` in the
 same run: no DRC violation, 162 devices and 34 ports matched by LVS, and 5.0 fF between the wiring
 capacitances of the two summing nodes (109.0 and 104.0 fF, at most 10 fF apart). Crossings of the corners
 outside the locked four are in `doc/corners.rst`. The model's own comparators decided as the transistors did
-at every ramp point of every corner (decision_mismatches = 0), and the planted stage-2 comparator fault
-brings the model's SNDR down to 36.7 dB at tt (`doc/model.rst`).
+at every ramp point of every corner (decision_mismatches = 0). All four planted faults were caught: the
+crossed OTA2 Miller capacitor (8.45 degrees of stage-2 margin at ff_hot), the missing Via4 under a Cf unit
+(LVS of sacora_mdac1), the stage-2 comparator wired with the other's reference order (SNDR 36.7 dB at tt),
+and the weight divided by N instead of 2N (400 of the logic bench's 695 checks failed). The start-up bench
+reads each common mode where the next stage or the back end holds it, and the crossings at ff and tt, 1.14
+V and 105 C settle in 1400 and 1350 ns (`doc/corners.rst`). The calibration logic routes to 2498 cells
+(27,648 um²) on a 300 x 300 um die (`doc/flow.rst`).
 
 ### CPU time
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner: the ramp (181 cycles, one ngspice thread with Icarus in the same process) | 1102 to 1141 s |
-| convert, one corner: block simulations for the model before the ramp | 47 to 55 s |
-| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 73 to 87 s |
-| offset, 30 samples at tt | 229 s (6 to 16 s a sample) |
-| threshold, 30 samples at ss_cold | 183 s (5 to 7 s a sample) |
-| startup, one corner | 118 to 133 s |
-| power at tt | 234 s |
-| settle, one corner | 32 to 36 s |
-| loopgain, one corner | 8 to 18 s |
-| faults: the model bench and loopgain at four corners each | 84 s wall on 8 cores |
-| Whole `.ci/run` | 113 CPU-minutes (6760 s user, 42 s system), 22.3 minutes on 8 cores |
+| convert, one corner: the ramp (181 cycles, one ngspice thread with Icarus in the same process) | 1199 to 1290 s |
+| convert, one corner: block simulations for the model before the ramp | 56 to 58 s |
+| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 86 to 94 s |
+| flow of the calibration logic (one OpenROAD thread) | 561 s (405 s alone on the machine) |
+| offset, 30 samples at tt | 273 s (6 to 19 s a sample) |
+| threshold, 30 samples at ss_cold | 205 s (5 to 10 s a sample) |
+| startup, one corner | 148 to 157 s |
+| power at tt | 277 s |
+| settle, one corner | 36 to 40 s |
+| loopgain, one corner | 9 to 21 s |
+| logic bench around the model | 12 s |
+| reset test | under 0.1 s |
+| faults: loopgain, the model bench at four corners each, and the logic bench | 182 s wall on 8 cores |
+| Whole `.ci/run` | 139 CPU-minutes (8270 s user, 66 s system), 27.1 minutes on 8 cores |
 
-The convert and model figures are the benches' own `cpu_s` and `cpu_blocks_s` in the clean-clone run of
-commit 8006e37. The other per-bench figures are the wall time of each ngspice run (one thread) in the same
-run, which shared the 8 cores with up to seven others, so the single samples spread. The whole run stays
-under the 150 CPU-minutes that a 2-core machine can carry within CI's 120 minutes. The model added about
-15 CPU-minutes (block simulations in convert, the model bench, and its rerun under the planted fault), and
-the calibration logic's start-up wait of 20 cycles instead of 32 took about 5 back out of convert. A
-clean-clone run of commit 73a7e67, with the same circuit, benches and figures, took 126 CPU-minutes while
-the machine also ran another simulation, so the figure moves by about a tenth with the host's load. convert
-got cheaper through KLU, a 2 ns largest step and one sample per forced decision during calibration, with the
-same digital weights and decisions at every corner (`doc/design_failures.rst`, "Whole-circuit simulation ten
-times slower than planned").
+The convert, model, flow and logic figures are the benches' own `cpu_s` and `cpu_blocks_s` in the
+clean-clone run of commit 19835dd, and the others the wall time of each ngspice run (one thread) in the same
+run, which shared the 8 cores with up to seven other runs. The same run of commit 8006e37 took 113
+CPU-minutes with convert at 1102 to 1141 s a corner, so the host's load moves convert alone by about a
+tenth. The whole run stays under the 150 CPU-minutes that a 2-core machine can carry within CI's 120
+minutes. The flow is over the plan's 6 CPU-minutes (`signoff/pending`, `doc/flow.rst`). The model bench
+now drives its sine only at the samples that stage 1 takes, with the same codes, which takes back about a
+CPU-minute over its four corners and the comparator fault's rerun. convert got cheaper through KLU, a 2 ns
+largest step and one sample per forced decision during calibration, with the same digital weights and
+decisions at every corner (`doc/design_failures.rst`, "Whole-circuit simulation ten times slower than
+planned").
 
 The design notes in `doc/` give the details: `layout.rst` (the drawn MDAC, its extraction and the joined
 fingers), `design_review.rst` (the review's failing cases and the runs that cover them),
 `design_failures.rst`, `model.rst` (the real-number model, its parameters and the model bench),
 `ota_gain.rst` (opamp sizes, gain against output level, the gain error's split, noise), `comparator.rst`,
-`clocks.rst`, `sampling.rst` (tracking delay of the stage-1 input switches) and `corners.rst` (crossed
-corners).
+`clocks.rst`, `sampling.rst` (tracking delay of the stage-1 input switches), `corners.rst` (crossed
+corners) and `flow.rst` (the calibration logic through OpenROAD). `datasheet.rst` is the datasheet.
 
 ## Set-up and use
 
-The EDA tools (ngspice 45, Icarus Verilog, xschem, Magic, signoff) and the IHP SG13G2 PDK under `PDK_ROOT` come
-with the machine image. Two commands do the rest on a fresh machine:
+The EDA tools (ngspice 45, Icarus Verilog, xschem, Magic, OpenROAD, Yosys, signoff), OpenROAD-flow-scripts
+under `FLOW_HOME` (by default `/opt/orfs/flow`) and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine
+image. Two commands do the rest on a fresh machine:
 
 | Command | What it does |
 | --- | --- |
