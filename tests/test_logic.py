@@ -11,7 +11,7 @@ check avg0_w1 FAIL w1 6592.0000 true 3297.9831 error 99.8795 %
 check ramp_avg2_0 pass vin -0.496094 y 1.0 error 0.01 lsb
 checks = 3
 failures = 1
-/work/main/benches/sacora_logic_tb.sv:343: $finish called at 20577901000 (1ps)
+benches/sacora_logic_tb.sv:343: $finish called at 20577901000 (1ps)
 """
 
 RESET_LOG = """unknown held t=20.0 bit 3
