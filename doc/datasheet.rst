@@ -170,7 +170,8 @@ Every count in the table was read from an Icarus run of ``tests/logic/sacora_cal
 ``rtl/sacora_cal.sv`` of commit ef37e25 (``iverilog -g2012``, then ``vvp -n ... +avg=N`` for each avg),
 which counts rising clock edges from the rise of rst_n to the edge at which ready is high. It gave the
 same count for the calibration after a second reset. ``tests/test_cal_logic.py`` checks the formula at
-avg = 0, 2 and 5.
+avg = 0, 2 and 5, and the logic bench checks it at every avg from 0 to 8 and at 15 on the present logic
+(clean-clone run of commit 19835dd).
 
 avg is read once per calibration. The logic copies the pin in every start-up cycle and keeps the copy it
 takes at the 20th rising edge after rst_n rises, the last start-up cycle. A change of the pin after that
