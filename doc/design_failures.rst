@@ -516,6 +516,8 @@ Further attempts, each a whole run of the flow bench (``signoff sim``), did not 
   with the same four router passes.
 - Two threads: 469 s. Routing up to TopMetal1: 510 s. A global-routing layer adjustment of 0.5 or 0.15
   instead of 0.3: 494 s and 563 s. These three ran beside two other flows on the same machine.
+- OR_SEED of 1, 3 and 11 instead of 7: the same four router passes with the same violation counts (572,
+  169, 189, 0), so the seed does not reach placement or routing here.
 
 The flow keeps one thread, the 0.3 adjustment and the smaller logic. The model bench now drives its sine
 only at the two updates before each stage-1 sample, which gives the same codes and figures (59.3376 dB at
