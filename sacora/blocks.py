@@ -54,15 +54,21 @@ def printed_figures(text):
     return found
 
 
+def child_cpu_seconds():
+    """User and system CPU seconds of every child process that has ended so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def run_deck(deck, folder, header, netlist, vdd):
     """Run a deck in its own folder; returns its printed figures and the CPU seconds it took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text(deck, header, netlist, vdd))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_seconds()
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    after = child_cpu_seconds()
     text = (folder / "run.log").read_text(errors="replace")
     found = ERRORS.search(text)
     if done.returncode != 0 or found:
@@ -70,5 +76,5 @@ def run_deck(deck, folder, header, netlist, vdd):
         if found and found[0].lower() == "transient op":
             reason = "the operating point failed and ngspice fell back to a transient operating point"
         raise BlockError(f"{Path(deck).name} failed in {folder}: {reason}")
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    seconds = after - before
     return printed_figures(text), seconds

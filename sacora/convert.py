@@ -1,7 +1,6 @@
 """The whole front end on transistors with the calibration logic: calibrate, then convert a ramp."""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, realmodel
-from .blocks import ERRORS, STANDARD_CELLS, BlockError
+from .blocks import ERRORS, STANDARD_CELLS, BlockError, child_cpu_seconds
 from .waves import WaveError, edge_starts, read_wrdata, sample
 
 PERIOD = 100e-9
@@ -181,7 +180,7 @@ def simulate(root, folder):
     stop = (RAMP_START_CYCLE + RAMP_POINTS + TAIL_CYCLES) * PERIOD
     path = folder / "convert.sp"
     path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, ramp_inputs()))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_seconds()
     cycles = round(stop / PERIOD)
     (folder / "cosim.log").unlink(missing_ok=True)
     with open(folder / "convert.log", "w") as log:
@@ -199,7 +198,7 @@ def simulate(root, folder):
                     run.wait()
                     break
         done = run
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    after = child_cpu_seconds()
     text = (folder / "convert.log").read_text(errors="replace")
     if done.returncode != 0 or ERRORS.search(text):
         found = ERRORS.search(text)
@@ -207,7 +206,7 @@ def simulate(root, folder):
         if found and found[0].lower() == "transient op":
             reason = "the operating point failed and ngspice fell back to a transient operating point"
         raise BenchError(f"ngspice failed (exit {done.returncode}): {reason}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return after - before
 
 
 def figures(folder):

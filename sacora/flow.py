@@ -1,11 +1,12 @@
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from .blocks import child_cpu_seconds
 
 CORNERS = ("slow", "fast")
 STAGES = Path("ihp-sg13g2") / "sacora_cal" / "base"
@@ -161,7 +162,7 @@ def main():
         print("flow: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     root, folder = Path.cwd(), Path(os.environ["SIGNOFF_DIR"]).resolve()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_seconds()
     try:
         run_flow(root, folder)
         figures = flow_figures(folder)
@@ -172,8 +173,8 @@ def main():
     # Slack is OpenSTA's on the finished layout with its own extraction; the cell area leaves out fill cells.
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
+    after = child_cpu_seconds()
+    print(f"cpu_s = {after - before:.1f}")
     return 0
 
 

@@ -2,11 +2,12 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from .blocks import child_cpu_seconds
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "rtl" / "sacora_cal.sv"
@@ -129,7 +130,7 @@ def main(argv=None):
         print("usage: python3 -m sacora.logic bench|reset", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")) / argv[0]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_seconds()
     try:
         if argv[0] == "bench":
             checks, failed = run_bench(folder)
@@ -150,8 +151,8 @@ def main(argv=None):
         print(f"unknown_held = {listed['held']}")
         print(f"unknown_after = {listed['after']}")
         print(f"unknown_bits = {totals['unknown_bits']}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
+    after = child_cpu_seconds()
+    print(f"cpu_s = {after - before:.1f}")
     return 0
 
 

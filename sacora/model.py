@@ -2,14 +2,13 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import noise, ota_curve, realmodel, sampling, spectrum, stability, thresholds, transfer
-from .blocks import BlockError, run_deck
+from .blocks import BlockError, child_cpu_seconds, run_deck
 from .measure import MeasureError
 from .waves import WaveError, edge_starts, read_wrdata
 
@@ -186,7 +185,7 @@ def spectrum_figures(codes):
 
 def main():
     root, folder = Path.cwd(), Path(os.environ.get("SIGNOFF_DIR", "."))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_seconds()
     try:
         path, found, notes, seconds = model_parameters(root, folder)
         record = realmodel.run_record(path, folder / "sine", POINTS, SIGNAL_BIN, DBFS, avg=AVERAGE, seed=SEED,
@@ -207,8 +206,8 @@ def main():
         print(f"{name} = {value:.6g}")
     for name, value in seconds.items():
         print(f"cpu_{name}_s = {value:.1f}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
+    after = child_cpu_seconds()
+    print(f"cpu_s = {after - before:.1f}")
     return 0
 
 
