@@ -451,7 +451,8 @@ Further figures of the same run
 
 The drawn MDAC alone passes ``signoff run signoff/sacora_mdac1.toml`` in the same run: no DRC violation,
 162 devices and 34 ports matched by LVS, and 5.0 fF between the wiring capacitances of the two summing
-nodes (109.0 and 104.0 fF, at most 10 fF apart).
+nodes (109.0 and 104.0 fF, at most 10 fF apart). It measures 341.4 x 127.5 um (43,517 um², signoff's
+area figure of that run), which the specification reports without a limit.
 
 Outside the four corners, the start-up bench gives 1400 ns at ff, 1.14 V and 105 C and 1350 ns at tt,
 1.14 V and 105 C, with stage 1 extracted (``signoff sim`` with ``--at``, commit eefd0a2,
