@@ -70,8 +70,8 @@ def ramp_points(n=128, offset=0.5):
 
 
 # LINEARITY
-def cal_error_lsb(vin, y):
-    """Largest distance of y from its best-fit line, in 10-bit LSB of input."""
+def line_error_lsb(vin, y):
+    """Distance of each y from the best-fit line over vin, referred to the input in 10-bit LSB, with its sign."""
     vin, y = vectors(vin, y, names=("vin", "y"), minimum=3)
     if np.ptp(vin) == 0.0:
         raise MeasureError("vin does not vary, so no line can be fitted")
@@ -80,8 +80,12 @@ def cal_error_lsb(vin, y):
     slope, intercept = np.polyfit(vin, y, 1)
     if slope == 0.0:
         raise MeasureError("y does not follow vin (fitted slope is zero)")
-    distance = np.abs(y - (slope * vin + intercept)) / abs(slope)
-    return float(np.max(distance) / LSB)
+    return (y - (slope * vin + intercept)) / slope / LSB
+
+
+def cal_error_lsb(vin, y):
+    """Largest distance of y from its best-fit line, in 10-bit LSB of input."""
+    return float(np.max(np.abs(line_error_lsb(vin, y))))
 
 
 # STAGE GAINS

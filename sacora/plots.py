@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import convert, model, realmodel, spectrum, stability
-from .measure import LSB, MeasureError, vectors
+from .measure import MeasureError, line_error_lsb, vectors
 from .waves import WaveError
 
 # Run output each plot reads, below BUILD/signoff/sacora/spec/BENCH/CORNER
@@ -39,15 +39,6 @@ def corner_folders(build, bench):
         raise PlotError(f"{folder}: no corner was run")
     order = [name for name in CORNER_ORDER if name in found] + sorted(set(found) - set(CORNER_ORDER))
     return {name: found[name] for name in order}
-
-
-def line_error_lsb(vin, y):
-    """Distance of each y from the best-fit line over vin, in 10-bit LSB of input, with its sign."""
-    vin, y = vectors(vin, y, names=("vin", "y"), minimum=3)
-    if np.ptp(vin) == 0.0 or np.ptp(y) == 0.0:
-        raise MeasureError("vin or y does not vary, so no line can be fitted")
-    slope, intercept = np.polyfit(vin, y, 1)
-    return (y - (slope * vin + intercept)) / slope / LSB
 
 
 def read_ramp(folder):
@@ -87,10 +78,7 @@ def loop_response(folder, name):
     except (OSError, ValueError) as error:
         raise PlotError(str(error)) from None
 
-    # The phase is unwrapped from its value at the lowest frequency, as the phase margin takes it.
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase -= 360.0 * np.ceil((phase[0] - 180.0) / 360.0)
-    return freq, 20.0 * np.log10(np.abs(loop_gain)), phase
+    return freq, 20.0 * np.log10(np.abs(loop_gain)), stability.loop_phase_deg(loop_gain)
 
 
 # PLOTS

@@ -8,6 +8,16 @@ STAGE_LOOPS = {"pm_stage1_deg": "stage1", "pm_stage2_deg": "stage2"}
 CM_LOOPS = ["cm_out1", "cm_first1", "cm_out2", "cm_first2"]
 
 
+def loop_phase_deg(loop_gain):
+    """Phase of loop gain T in degrees along the sweep.
+
+    It is unwrapped upward from the principal value at the lowest point. A loop that starts negative, which
+    means an open-loop pole in the right half plane, then gets the angle from -1 at its crossing.
+    """
+    phase = np.degrees(np.unwrap(np.angle(np.asarray(loop_gain, dtype=complex))))
+    return phase - 360.0 * np.ceil((phase[0] - 180.0) / 360.0)
+
+
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees of loop gain T (closed loop A/(1+T)) at its first downward unity crossing."""
     freq = np.asarray(freq, dtype=float)
@@ -23,10 +33,7 @@ def phase_margin(freq, loop_gain):
     if magnitude[0] <= 1.0:
         raise ValueError("loop gain starts at or below unity")
 
-    # Unwrap upward from the principal value at the lowest point. A loop that starts negative, which
-    # means an open-loop pole in the right half plane, then gets the angle from -1 at its crossing.
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase -= 360.0 * np.ceil((phase[0] - 180.0) / 360.0)
+    phase = loop_phase_deg(loop_gain)
 
     below = np.nonzero(magnitude < 1.0)[0]
     if below.size == 0:

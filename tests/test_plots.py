@@ -37,7 +37,7 @@ def write_loop(folder, name, loop_gain, freq):
 # BEST-FIT ERROR
 def test_line_error_known_bow():
     vin, y = ramp_with_error(3000.0, 0.25)
-    error = plots.line_error_lsb(vin, y)
+    error = measure.line_error_lsb(vin, y)
     assert np.max(np.abs(error)) == pytest.approx(0.25, rel=1e-6)
     assert error[0] == pytest.approx(0.25, rel=1e-6)
     assert error[1] == pytest.approx(-0.25, rel=1e-6)
@@ -46,9 +46,9 @@ def test_line_error_known_bow():
 
 def test_line_error_scales_and_flips_with_slope():
     vin, y = ramp_with_error(3000.0, 0.5)
-    assert np.max(np.abs(plots.line_error_lsb(vin, y))) == pytest.approx(0.5, rel=1e-6)
+    assert np.max(np.abs(measure.line_error_lsb(vin, y))) == pytest.approx(0.5, rel=1e-6)
     vin, y = ramp_with_error(-3000.0, 0.25)
-    error = plots.line_error_lsb(vin, y)
+    error = measure.line_error_lsb(vin, y)
     assert error[0] == pytest.approx(-0.25, rel=1e-6)
 
 
@@ -57,17 +57,17 @@ def test_line_error_garbled_fails(bad):
     vin, y = ramp_with_error(3000.0, 0.25)
     y[5] = bad
     with pytest.raises(measure.MeasureError):
-        plots.line_error_lsb(vin, y)
+        measure.line_error_lsb(vin, y)
 
 
 def test_line_error_flat_or_short_fails():
     vin = measure.ramp_points(16)
     with pytest.raises(measure.MeasureError):
-        plots.line_error_lsb(vin, np.ones_like(vin))
+        measure.line_error_lsb(vin, np.ones_like(vin))
     with pytest.raises(measure.MeasureError):
-        plots.line_error_lsb(vin[:2], vin[:2])
+        measure.line_error_lsb(vin[:2], vin[:2])
     with pytest.raises(measure.MeasureError):
-        plots.line_error_lsb(vin, vin[:-1])
+        measure.line_error_lsb(vin, vin[:-1])
 
 
 # RUN FOLDERS
