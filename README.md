@@ -38,7 +38,8 @@ The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-onl
 joined), and every other block from its schematic with estimated wire loads. The SNDR rows come from the
 real-number model with each corner's parameters, and its noise is an estimate. Every figure below was made
 by the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
-19835dd under `.ci/run`, on this machine (8 cores), which ended in SIGNOFF PASS. Rows that are not met
+612bf86 under `.ci/run` with an empty HOME, on this machine (8 cores), which ended in SIGNOFF PASS. The
+clean-clone run of 19835dd, which the datasheet cites, gave the same figures in every row. Rows that are not met
 stand in `signoff/pending`. `doc/datasheet.rst` gives the same table with each row's source.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
@@ -84,32 +85,32 @@ V and 105 C settle in 1400 and 1350 ns (`doc/corners.rst`). The calibration logi
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner: the ramp (181 cycles, one ngspice thread with Icarus in the same process) | 1199 to 1290 s |
-| convert, one corner: block simulations for the model before the ramp | 56 to 58 s |
-| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 86 to 94 s |
-| flow of the calibration logic (one OpenROAD thread) | 561 s (405 s alone on the machine) |
-| offset, 30 samples at tt | 273 s (6 to 19 s a sample) |
-| threshold, 30 samples at ss_cold | 205 s (5 to 10 s a sample) |
-| startup, one corner | 148 to 157 s |
-| power at tt | 277 s |
-| settle, one corner | 36 to 40 s |
-| loopgain, one corner | 9 to 21 s |
+| convert, one corner: the ramp (181 cycles, one ngspice thread with Icarus in the same process) | 1221 to 1262 s |
+| convert, one corner: block simulations for the model before the ramp | 61 to 69 s |
+| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 88 to 106 s |
+| flow of the calibration logic (one OpenROAD thread) | 504 s (405 s alone on the machine) |
+| offset, 30 samples at tt | 302 s |
+| threshold, 30 samples at ss_cold | 229 s |
+| startup, one corner | 163 to 175 s |
+| power at tt | 285 s |
+| settle, one corner | 40 to 49 s |
+| loopgain, one corner | 11 to 25 s |
 | logic bench around the model | 12 s |
 | reset test | under 0.1 s |
-| faults: loopgain, the model bench at four corners each, and the logic bench | 182 s wall on 8 cores |
-| Whole `.ci/run` | 139 CPU-minutes (8270 s user, 66 s system), 27.1 minutes on 8 cores |
+| faults: loopgain, the model bench at four corners each, and the logic bench | 169 s wall on 8 cores |
+| Whole `.ci/run` | 140 CPU-minutes (8346 s user, 69 s system), 26.6 minutes on 8 cores |
 
-The convert, model, flow and logic figures are the benches' own `cpu_s` and `cpu_blocks_s` in the
-clean-clone run of commit 19835dd, and the others the wall time of each ngspice run (one thread) in the same
-run, which shared the 8 cores with up to seven other runs. The same run of commit 8006e37 took 113
-CPU-minutes with convert at 1102 to 1141 s a corner, so the host's load moves convert alone by about a
-tenth. The whole run stays under the 150 CPU-minutes that a 2-core machine can carry within CI's 120
-minutes. The flow is over the plan's 6 CPU-minutes (`signoff/pending`, `doc/flow.rst`). The model bench
-now drives its sine only at the samples that stage 1 takes, with the same codes, which takes back about a
-CPU-minute over its four corners and the comparator fault's rerun. convert got cheaper through KLU, a 2 ns
-largest step and one sample per forced decision during calibration, with the same digital weights and
-decisions at every corner (`doc/design_failures.rst`, "Whole-circuit simulation ten times slower than
-planned").
+The convert, model, flow and logic figures are the benches' own `cpu_s` and `cpu_blocks_s` in the clean-clone
+run of commit 612bf86, and the others the wall time of each ngspice run (one thread) in the same run, which
+shared the 8 cores with up to seven other runs. The run of 19835dd took 139 CPU-minutes and that of commit
+8006e37, before the logic's benches and flow, 113 CPU-minutes with convert at 1102 to 1141 s a corner, so the
+host's load moves convert alone by about a tenth. The whole run stays under the 150 CPU-minutes that a 2-core
+machine can carry within CI's 120 minutes. The flow is over the plan's 6 CPU-minutes (`signoff/pending`,
+`doc/flow.rst`). The model bench now drives its sine only at the samples that stage 1 takes, with the same
+codes, which takes back about a CPU-minute over its four corners and the comparator fault's rerun. convert got
+cheaper through KLU, a 2 ns largest step and one sample per forced decision during calibration, with the same
+digital weights and decisions at every corner (`doc/design_failures.rst`, "Whole-circuit simulation ten times
+slower than planned").
 
 The design notes in `doc/` give the details: `layout.rst` (the drawn MDAC, its extraction and the joined
 fingers), `design_review.rst` (the review's failing cases and the runs that cover them),
