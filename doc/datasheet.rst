@@ -297,7 +297,7 @@ mismatch samples.
      - 1500
      - stage 1 extracted, stage 2 schematic
      - met
-   * - Untrimmed offset, worst of 30 (offset)
+   * - Untrimmed offset of stage 1 alone, worst of 30 (offset)
      - at most 6 mV
      - 2.33
      -
@@ -407,6 +407,9 @@ row. The calibrated-error rows are in 10-bit LSB of input (0.977 mV), and the we
 The logic and flow rows are judged once, at tt, because no transistor corner bears on them. The logic bench
 calibrates the model with fixed parameters (``tests/cases/logic.params``), and the flow times the routed
 logic at the standard cells' own slow and fast corners (``doc/flow.rst``).
+
+The offset row is stage 1's, with D1 forced to 0. Stage 2's offset, half its own value at the input, is not
+included.
 
 Rows not met
 ~~~~~~~~~~~~

@@ -55,7 +55,7 @@ stand in `signoff/pending`. `doc/datasheet.rst` gives the same table with each r
 | Stage-2 phase margin | at least 60 deg | 89.0 | 89.8 | 89.9 | 86.9 | met |
 | Common-mode phase margin | at least 60 deg | 97.0 | 89.8 | 96.6 | 103.6 | met, stage 1 extracted |
 | Start-up of the output common mode | at most 2000 ns | 1400 ns | 1400 ns | 1300 ns | 1500 ns | met, stage 1 extracted |
-| Untrimmed offset, 30 samples | at most 6 mV | 2.33 mV worst | | | | met |
+| Untrimmed offset of stage 1 alone, 30 samples | at most 6 mV | 2.33 mV worst | | | | met |
 | Comparator threshold error, 30 samples | at most 40 mV | | 13.5 mV worst | | | met |
 | Power at 10 MS/s | at most 3.0 mW | 1.93 mW | | | | met |
 | Model's stage-2 residue against the transistors' | at most 1.5 mV | 0.078 mV | 0.126 mV | 0.134 mV | 0.136 mV | met, stage 1 extracted |
@@ -67,6 +67,9 @@ stand in `signoff/pending`. `doc/datasheet.rst` gives the same table with each r
 | Flow: routing violations | at most 0 | 0 | | | | met (routed logic) |
 | Flow: worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 28.7 / 0.11 ns | | | | met (routed logic) |
 | Flow: derate | at least 5 % | 5 % | | | | met |
+
+The offset row is stage 1's, with D1 forced to 0. Stage 2's offset, half its own value at the input, is not
+included.
 
 The loop gains are measured by double injection at pins that each MDAC brings out for the purpose, with stage
 2 or the stage-3 network as load. The drawn MDAC alone passes `signoff run signoff/sacora_mdac1.toml` in the
