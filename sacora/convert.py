@@ -1,5 +1,7 @@
 """The whole front end on transistors with the calibration logic: calibrate, then convert a ramp."""
 
+import argparse
+import math
 import os
 import subprocess
 import sys
@@ -28,6 +30,13 @@ EDGE_START = 0.05
 HOLD_SIEMENS = 0.1
 HOLD_WIDTH = 0.005
 PROGRESS_CYCLES = 20
+# Calibration with a signal on the input: a -1 dBFS sine near Nyquist from power-up, at two phases, in runs
+# that stop once the logic reports ready. Each weight rests on one sample per force at avg = 0, so the sine
+# reaches the weights through whatever it moves in the held stage.
+BUSY_AMPLITUDE = 0.45       # V differential, peak
+BUSY_FREQUENCY = 4.375e6
+BUSY_PHASES = (0, 90)       # degrees at t = 0
+BUSY_CYCLES = 49
 
 
 class BenchError(RuntimeError):
@@ -51,8 +60,21 @@ def ramp_source(vin):
     return " ".join(positive), " ".join(negative)
 
 
-def deck(root, header, netlist, stop, vin):
+def ramp_lines(vin):
     positive, negative = ramp_source(vin)
+    return [f"vinp VINP_S 0 PWL({positive})", f"vinn VINN_S 0 PWL({negative})"]
+
+
+def sine_lines(phase):
+    """Both input pins carrying the calibration's sine, common mode and sine rising with the supply."""
+    ramp = f"min(time / {RAMP_UP:.4e}, 1)"
+    sine = f"{BUSY_AMPLITUDE / 2:.6f} * sin({2 * math.pi * BUSY_FREQUENCY:.9e} * time + {math.radians(phase):.9f})"
+    return ["* A -1 dBFS sine on the input from power-up, so that the calibration runs with a signal there.",
+            f"bvinp VINP_S 0 V = {ramp} * (0.6 + {sine})",
+            f"bvinn VINN_S 0 V = {ramp} * (0.6 - {sine})"]
+
+
+def deck(root, header, netlist, stop, inputs):
     bits = " ".join(f"BIT{bit}" for bit in range(12))
     digital_bits = " ".join(f"DB{bit}" for bit in range(12))
     lines = [
@@ -85,8 +107,7 @@ def deck(root, header, netlist, stop, vin):
         "vpulse PULSE_S 0 PULSE(0 1 0 0.2n 0.2n 49.8n 100n)",
         "bclk CLK_S 0 V = v(PULSE_S) * v(VDD)",
         "rclk CLK_S CLK 50",
-        f"vinp VINP_S 0 PWL({positive})",
-        f"vinn VINN_S 0 PWL({negative})",
+        *inputs,
         "rinp VINP_S VINP 50",
         "rinn VINN_S VINN 50",
         "",
@@ -157,29 +178,30 @@ def deck(root, header, netlist, stop, vin):
     return "\n".join(lines) + "\n"
 
 
-def progress(log, shown, cycles):
+def progress(log, shown, cycles, label):
     """Print the simulated clock cycle every few cycles; the logic writes one record a cycle."""
     try:
         cycle = max(0, sum(1 for _ in open(log)) - 1)
     except OSError:
         return shown
     if cycle >= shown + PROGRESS_CYCLES:
-        phase = "start-up and calibration" if cycle < RAMP_START_CYCLE else "ramp"
+        phase = label or ("start-up and calibration" if cycle < RAMP_START_CYCLE else "ramp")
         print(f"convert: cycle {cycle} of {cycles} ({phase})", file=sys.stderr, flush=True)
         return cycle
     return shown
 
 
-def simulate(root, folder):
+def simulate(root, folder, stop, inputs, label=""):
+    """One ngspice run of the front end with the logic in the loop, in FOLDER; returns its CPU seconds."""
     vvp = root / "build/icarus/sacora_cosim.vvp"
     if not vvp.is_file():
         raise BenchError(f"{vvp} is missing: run make rtl")
+    folder.mkdir(parents=True, exist_ok=True)
     link = folder / "cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    stop = (RAMP_START_CYCLE + RAMP_POINTS + TAIL_CYCLES) * PERIOD
     path = folder / "convert.sp"
-    path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, ramp_inputs()))
+    path.write_text(deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stop, inputs))
     before = child_cpu_seconds()
     cycles = round(stop / PERIOD)
     (folder / "cosim.log").unlink(missing_ok=True)
@@ -191,7 +213,7 @@ def simulate(root, folder):
                 run.wait(timeout=10)
                 break
             except subprocess.TimeoutExpired:
-                shown = progress(folder / "cosim.log", shown, cycles)
+                shown = progress(folder / "cosim.log", shown, cycles, label)
                 # A failed operating point is known within seconds; the run is not worth finishing.
                 if ERRORS.search((folder / "convert.log").read_text(errors="replace")):
                     run.terminate()
@@ -205,8 +227,32 @@ def simulate(root, folder):
         reason = found[0] if found else "see convert.log"
         if found and found[0].lower() == "transient op":
             reason = "the operating point failed and ngspice fell back to a transient operating point"
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {reason}")
+        raise BenchError(f"ngspice failed (exit {done.returncode}) in {folder.name}: {reason}")
     return after - before
+
+
+def busy_figures(found, ramp, calibrations):
+    """Errors of the weights set with the sine on the input, worst over its phases.
+
+    The ramp's raw codes do not depend on the weights, so each calibration's weights correct the ramp that
+    the quiet run converted, by the logic's own equation, which is first checked against the logic's Y.
+    """
+    quiet = measure.corrected(ramp["b"], ramp["d1"], ramp["d2"], found["weight1"], found["weight2"])
+    if np.max(np.abs(quiet - ramp["y"])) > 1e-6:
+        raise BenchError("Y = W1*D1 + W2*D2 + B does not give the logic's Y over the ramp")
+    if not calibrations:
+        raise BenchError("no calibration with the sine on the input")
+    out = {}
+    errors1, errors2, linearity = [], [], []
+    for phase, (w1, w2) in calibrations.items():
+        errors1.append(measure.weight_error_pct(w1, found["weight1_direct"]))
+        errors2.append(measure.weight_error_pct(w2, found["weight2_direct"]))
+        y = measure.corrected(ramp["b"], ramp["d1"], ramp["d2"], w1, w2)
+        linearity.append(measure.cal_error_lsb(ramp["vin"], y))
+        out[f"busy{phase}_weight1"] = w1
+        out[f"busy{phase}_weight2"] = w2
+    return {"busy_weight1_error_pct": max(errors1), "busy_weight2_error_pct": max(errors2),
+            "busy_cal_error_lsb": max(linearity), **out}
 
 
 def figures(folder):
@@ -245,7 +291,7 @@ def figures(folder):
     rows = np.array(rows)
     if not np.all(logic["ready"][rows] == 1):
         raise BenchError(f"calibration was not done when the ramp began at cycle {RAMP_START_CYCLE}")
-    d1, d2, y = logic["d1"][rows], logic["d2"][rows], logic["y"][rows]
+    d1, d2, y, b = logic["d1"][rows], logic["d2"][rows], logic["y"][rows], logic["b"][rows]
     w1, w2 = logic["w1"][rows[-1]], logic["w2"][rows[-1]]
     ready_ns = edges[np.nonzero(logic["ready"] == 1)[0][0]] * 1e9
 
@@ -253,7 +299,7 @@ def figures(folder):
     gain1, vdac1, _ = measure.fit_residue(vin, d1, res1)
     gain2, vdac2, _ = measure.fit_residue(res1, d2, res2)
     direct1, direct2 = measure.direct_weights(gain2, vdac1, vdac2)
-    ramp = {"vin": vin, "d1": d1, "d2": d2, "res1": res1, "res2": res2, "y": y}
+    ramp = {"vin": vin, "d1": d1, "d2": d2, "res1": res1, "res2": res2, "y": y, "b": b}
     return ramp, {
         "cal_error_lsb": measure.cal_error_lsb(vin, y),
         "weight1_error_pct": measure.weight_error_pct(w1, direct1),
@@ -280,8 +326,13 @@ def model_match(params, folder, ramp):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sacora.convert")
+    parser.add_argument("--busy-at", nargs="+", default=[], metavar="CORNER",
+                        help="corners at which the logic also calibrates with a sine on the input")
+    arguments = parser.parse_args(argv)
     root, folder = Path.cwd(), Path(os.environ.get("SIGNOFF_DIR", "."))
+    busy = os.environ.get("SIGNOFF_CORNER", "") in arguments.busy_at
     try:
         if not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and cells")
@@ -290,9 +341,21 @@ def main():
         print("convert: model parameters ready, " + ", ".join(f"{name} {value:.0f} s"
                                                               for name, value in block_seconds.items()),
               file=sys.stderr, flush=True)
-        seconds = simulate(root, folder)
+        calibrations, busy_seconds = {}, 0.0
+        for phase in BUSY_PHASES if busy else ():
+            run = folder / f"busy{phase}"
+            busy_seconds += simulate(root, run, BUSY_CYCLES * PERIOD, sine_lines(phase),
+                                     f"calibration with the sine at {phase} degrees")
+            w1, w2, ready_ns = measure.calibrated_weights(measure.read_cosim_log(run / "cosim.log"))
+            if ready_ns > (BUSY_CYCLES * PERIOD - 50e-9) * 1e9:
+                raise BenchError(f"busy{phase}: ready rose at {ready_ns:.0f} ns, less than 50 ns before the stop")
+            calibrations[phase] = (w1, w2)
+        stop = (RAMP_START_CYCLE + RAMP_POINTS + TAIL_CYCLES) * PERIOD
+        seconds = simulate(root, folder, stop, ramp_lines(ramp_inputs()))
         ramp, found = figures(folder)
         found.update(model_match(params, folder, ramp))
+        if busy:
+            found.update(busy_figures(found, ramp, calibrations))
     except (BenchError, BlockError, WaveError, measure.MeasureError, model.ModelBenchError, realmodel.ParamError,
             realmodel.ModelError, OSError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
@@ -301,6 +364,8 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"cpu_blocks_s = {sum(block_seconds.values()):.1f}")
     print(f"cpu_s = {seconds:.1f}")
+    if busy:
+        print(f"cpu_busy_s = {busy_seconds:.1f}")
     return 0
 
 

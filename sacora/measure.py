@@ -124,6 +124,32 @@ def gain_error_pct(gain):
     return 100.0 * (gain / 2.0 - 1.0)
 
 
+# CORRECTION
+def corrected(b, d1, d2, w1, w2):
+    """Y = W1*D1 + W2*D2 + B for each sample, in back-end codes, as the logic corrects it."""
+    b, d1, d2 = vectors(b, d1, d2, names=("b", "d1", "d2"), minimum=1)
+    _decisions(d1, "d1")
+    _decisions(d2, "d2")
+    w1 = _positive(w1, "w1")
+    w2 = _positive(w2, "w2")
+    return b + w1 * d1 + w2 * d2
+
+
+def calibrated_weights(logic):
+    """W1, W2 and the time in ns of the logic's first record with ready set."""
+    try:
+        ready, w1, w2, time_ns = (np.asarray(logic[name], dtype=float) for name in ("ready", "w1", "w2", "time_ns"))
+    except KeyError as error:
+        raise MeasureError(f"logic record has no column {error}") from None
+    if not ready.size == w1.size == w2.size == time_ns.size:
+        raise MeasureError("logic record columns differ in length")
+    done = np.nonzero(ready == 1)[0]
+    if done.size == 0:
+        raise MeasureError("the calibration never reported ready")
+    first = done[0]
+    return float(w1[first]), float(w2[first]), float(time_ns[first])
+
+
 # MODEL AGREEMENT
 def residue_match_mv(model, transistor):
     """Largest difference between two residue records, sample by sample, in mV."""

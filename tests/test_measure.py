@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sacora.measure import (LSB, LSB_BE, MeasureError, cal_error_lsb, decision_mismatches, direct_weights,
-                            fit_residue, gain_error_pct, ramp_points, read_cosim_log, residue_match_mv,
-                            weight_error_pct)
+from sacora.measure import (LSB, LSB_BE, MeasureError, cal_error_lsb, calibrated_weights, corrected,
+                            decision_mismatches, direct_weights, fit_residue, gain_error_pct, ramp_points,
+                            read_cosim_log, residue_match_mv, weight_error_pct)
 
 CASES = Path(__file__).resolve().parent / "cases"
 SAMPLE_LOG = CASES / "cosim_sample.log"
@@ -259,6 +259,52 @@ def test_read_cosim_log_truncated_last_line(tmp_path):
     text = SAMPLE_LOG.read_text()
     with pytest.raises(MeasureError, match="columns"):
         read_cosim_log(_write(tmp_path, text[:-20]))
+
+
+# CORRECTION
+def test_corrected_known_codes():
+    y = corrected([2048, 100, 4000], [1, -1, 0], [-1, 1, 0], 3276.8125, 1638.375)
+    assert y == pytest.approx([2048 + 3276.8125 - 1638.375, 100 - 3276.8125 + 1638.375, 4000.0], abs=1e-12)
+
+
+def test_corrected_weights_each_their_own_stage():
+    b, d1, d2 = [2048, 2048], [1, 0], [0, 1]
+    assert corrected(b, d1, d2, 3000.0, 1500.0) == pytest.approx([5048.0, 3548.0])
+    assert corrected(b, d1, d2, 1500.0, 3000.0) == pytest.approx([3548.0, 5048.0])
+
+
+@pytest.mark.parametrize("arguments", [
+    ([2048], [2], [0], 3276.8, 1638.4),
+    ([2048, 2048], [1], [0, 0], 3276.8, 1638.4),
+    ([2048], [1], [0], 0.0, 1638.4),
+    ([2048], [1], [0], 3276.8, float("nan")),
+    (["x"], [1], [0], 3276.8, 1638.4),
+    ([], [], [], 3276.8, 1638.4),
+])
+def test_corrected_rejects_bad_input(arguments):
+    with pytest.raises(MeasureError):
+        corrected(*arguments)
+
+
+def test_calibrated_weights_from_sample_log():
+    w1, w2, ready_ns = calibrated_weights(read_cosim_log(SAMPLE_LOG))
+    assert (w1, w2) == (512.0, 1024.0)
+    assert ready_ns == pytest.approx(7600.15, abs=0.1)
+
+
+def test_calibrated_weights_take_the_first_ready_record():
+    logic = {"time_ns": np.array([100.0, 200.0, 300.0, 400.0]), "ready": np.array([0, 0, 1, 1]),
+             "w1": np.array([3276.8, 3276.8, 3250.0, 3300.0]), "w2": np.array([1638.4, 1638.4, 1630.0, 1640.0])}
+    assert calibrated_weights(logic) == (3250.0, 1630.0, 300.0)
+
+
+def test_calibrated_weights_reject_a_log_without_ready():
+    logic = {"time_ns": np.array([100.0, 200.0]), "ready": np.array([0, 0]),
+             "w1": np.array([3276.8, 3276.8]), "w2": np.array([1638.4, 1638.4])}
+    with pytest.raises(MeasureError, match="never reported ready"):
+        calibrated_weights(logic)
+    with pytest.raises(MeasureError, match="no column"):
+        calibrated_weights({"time_ns": logic["time_ns"], "ready": logic["ready"]})
 
 
 # MODEL AGREEMENT
