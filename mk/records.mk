@@ -19,6 +19,13 @@ convert-moved: netlists layout rtl
 	set -o pipefail; SACORA_RAMP_OFFSET=0.3 signoff sim signoff/sacora.toml convert --corner tt \
 	  --out build/work/convert-moved | tee build/records/convert_moved_tt.txt
 
+# The convert bench at tt with the calibration also run under the sine at 0 and 90 degrees
+.PHONY: convert-busy
+convert-busy: netlists layout rtl
+	@mkdir -p build/records
+	set -o pipefail; signoff sim signoff/sacora.toml convert --corner tt -D "busy_phases=0 90" \
+	  --out build/work/convert-busy | tee build/records/convert_busy_tt.txt
+
 # MODEL RECORDS
 # Each corner's model.params comes from the model bench's own block simulations at that corner. The
 # records then run on the model alone, so make -j2 runs two corners at once.

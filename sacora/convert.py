@@ -30,12 +30,11 @@ EDGE_START = 0.05
 HOLD_SIEMENS = 0.1
 HOLD_WIDTH = 0.005
 PROGRESS_CYCLES = 20
-# Calibration with a signal on the input: a -1 dBFS sine near Nyquist from power-up, at two phases, in runs
-# that stop once the logic reports ready. Each weight rests on one sample per force at avg = 0, so the sine
-# reaches the weights through whatever it moves in the held stage.
+# Calibration with a signal on the input: a -1 dBFS sine near Nyquist from power-up, in runs that stop once
+# the logic reports ready. Each weight rests on one sample per force at avg = 0, so the sine reaches the
+# weights through whatever it moves in the held stage.
 BUSY_AMPLITUDE = 0.45       # V differential, peak
 BUSY_FREQUENCY = 4.375e6
-BUSY_PHASES = (0, 90)       # degrees at t = 0
 BUSY_CYCLES = 49
 
 
@@ -330,6 +329,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sacora.convert")
     parser.add_argument("--busy-at", nargs="+", default=[], metavar="CORNER",
                         help="corners at which the logic also calibrates with a sine on the input")
+    parser.add_argument("--busy-phases", nargs="+", type=int, default=[90], metavar="DEGREES",
+                        help="phases of that sine at t = 0, one calibration run each")
     arguments = parser.parse_args(argv)
     root, folder = Path.cwd(), Path(os.environ.get("SIGNOFF_DIR", "."))
     busy = os.environ.get("SIGNOFF_CORNER", "") in arguments.busy_at
@@ -342,7 +343,7 @@ def main(argv=None):
                                                               for name, value in block_seconds.items()),
               file=sys.stderr, flush=True)
         calibrations, busy_seconds = {}, 0.0
-        for phase in BUSY_PHASES if busy else ():
+        for phase in arguments.busy_phases if busy else ():
             run = folder / f"busy{phase}"
             busy_seconds += simulate(root, run, BUSY_CYCLES * PERIOD, sine_lines(phase),
                                      f"calibration with the sine at {phase} degrees")
