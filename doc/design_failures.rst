@@ -524,3 +524,49 @@ only at the two updates before each stage-1 sample, which gives the same codes a
 tt) in 68 s instead of 75 to 98 s a corner, and takes back the flow's excess over its line at the four
 corners and again in the planted comparator fault's rerun.
 
+
+Calibration moved by a signal on the input
+------------------------------------------
+
+With a -1 dBFS sine at 4.375 MHz on VINP and VINN while the logic calibrated at avg = 0, the convert bench at
+tt gave weights of 3243.5 and 1614.5 codes at a phase of 90 degrees and 3240.0 and 1632.5 at 0 degrees,
+against direct weights of 3262.47 and 1634.34 (``signoff sim`` at commit c96e9fe, stage 1 extracted). The
+worse of the two phases missed all three rows: weight errors of 0.69 % and 1.21 % and a calibrated error of
+1.35 LSB. Whole runs with the sine during calibration and the ramp after it gave the quiet run's 128 ramp
+codes exactly, so the error lies wholly in the weights.
+
+A copy of the transfer deck at tt with CALHOLD high, D1 forced to 0 and the same sine showed the stage-1
+residue that stage 2 holds moving by up to 3.05 mV against a quiet input over 14 cycles. The extraction
+coupled each input to its own side's bottom plates by 38 fF (Cs) and 35 fF (Cf) and to its summing node by
+3.8 fF, where the schematic has none of it:
+
+- Each input switch took every source and drain strip to the channel on a riser of its own, so input and
+  bottom-plate risers ran side by side for about 9 um at each strip. While stage 1 samples under CALHOLD the
+  bottom plates sit on VCM only through the hold switches (2/0.3 um NMOS with 4/0.3 um PMOS), and the
+  coupled current moved the held level. With the summing-node capacitors taken out of the netlist the
+  residue still moved by 1.72 mV.
+- The switch part's VINP and SUMP ports, and their risers in the channel above, ran 1.2 um apart, so during
+  the amplify phase the summing node took 3.8 fF / 500 fF of each input's change. With the bottom-plate
+  capacitors taken out the residue moved by 4.03 mV, so the two paths partly cancel.
+
+On the netlist without the summing-node capacitors, hold switches ten times as wide left 0.19 mV, the
+bottom-plate capacitors cut to 0.3 times left 0.52 mV, and both together 0.060 mV. The fix does both:
+
+- The input PMOS are strapped on Metal2 at the device, sources along the top and drains along the bottom,
+  with one riser a strap. The input track lies lowest, so the NMOS input strips' risers end after 1.3 um.
+  Input to bottom plate fell to 11.7 and 11.9 fF, most of it between the devices' own strips.
+- The inputs leave the cell at the switch part's pins and never enter the channel, and the top-plate
+  switch moved outside the input switches. Input to summing node fell to 0.03 fF.
+- The hold switches grew to the size of the DAC's VCM pair (20/0.3 um NMOS, 40/0.3 um PMOS).
+
+The first cut dropped the summing node's port over the Cf hold switch's per-strip risers, which added 3.6 fF
+from SUMP to BFP, in parallel with Cf: the quiet W1 fell by 26 codes and the stage-1 gain error went from
+-0.19 % to -0.64 %. That switch is now strapped too, with its risers at its ends, which leaves 1.2 fF of
+the 3.6 fF.
+
+The residue in the transfer copy now moves by at most 0.067 mV. In the convert bench at tt (``make
+convert-busy``) the sine at 0 and 90 degrees gave W1 of 3252.5 and 3253.5 codes against 3253.0 from the quiet
+calibration and a direct 3254.5, and W2 of 1633.5 at both phases, as in the quiet calibration, against a
+direct 1634.3: weight errors of at most 0.062 % and 0.051 % and a calibrated error of 0.071 LSB. What is left
+is the half-code step of an avg = 0 weight. The larger junctions on the bottom plates lengthen stage 1's
+tracking delay a little.

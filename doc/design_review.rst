@@ -197,3 +197,9 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
        the next calibration. The datasheet says that avg is read once per calibration.
      - ``logic`` changes avg halfway through each of the six steps, checks the length and the weights of
        that calibration and of the next one. On the logic before the latch, 11 of those 18 checks failed.
+   * - 24
+     - A -1 dBFS sine on the input during calibration reached the held stage through the drawn MDAC,
+       giving weight errors up to 1.21 %.
+     - high
+     - Strapped input switches, inputs out of the channel, wider hold switches.
+     - ``convert`` at tt (busy rows).

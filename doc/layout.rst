@@ -16,7 +16,7 @@ Four parts sit side by side, 4 um apart, with their pins on Metal2 along their t
 ================== ================= ==================================================================
 Part               Size (um)         Contents
 ================== ================= ==================================================================
-``mdac1_switches`` 105.9 x 32.3      Input, hold, DAC, feedback, top-plate and reset switches, and the
+``mdac1_switches`` 124.0 x 32.3      Input, hold, DAC, feedback, top-plate and reset switches, and the
                                      sampling drivers (kit standard cells)
 ``mdac1_caps``     87.1 x 83.7       Cs and Cf of both sides, 16 units of 125 fF, with a ring of dummies
 ``mdac1_ota``      62.0 x 74.0       OTA1 with its Miller and neutralization capacitors
@@ -25,8 +25,9 @@ Part               Size (um)         Contents
 
 A channel above the parts joins them. Each net has one Metal3 track, and Metal2 rises from every pin to its
 track. The track of every port runs on to the cell's left edge, where the port is labelled. The summing
-nodes take the lowest signal tracks, between VSS and VDD, and the clocks the highest. The whole cell is
-341.4 x 127.5 um in the GDS (43517 um² by signoff's area figure).
+nodes take the lowest signal tracks, between VSS and VDD, and the clocks the highest. VINP and VINN stay
+out of the channel, where they would cross the summing nodes' tracks, and are labelled on the switch part's
+own pins. The whole cell is 360.4 x 125.5 um in the GDS (45,223 um² by signoff's area figure).
 
 Matching
 --------
@@ -48,6 +49,14 @@ dummies at the row ends carry the row's net on both plates, and those of rows 0 
 LVS drops all of them as shorted. Each active unit's bottom plate drops by a Metal5 tab to its net's Metal4
 track in the gap below the row. Via4 stays 0.81 um from the capacitor.
 
+The input switches keep the input away from everything that stage 1 holds while CALHOLD is high. In each
+input PMOS the sources are strapped on Metal2 along the top of the strips and the drains along the bottom,
+and each strap leaves on a single riser, so the input meets the bottom plates only in the strips themselves.
+The input's riser falls outside the Cs switch, clear of its gate tap. The input track lies lowest in the
+switch part's channel, so the NMOS input strips' risers end after about 1.3 um, and the top-plate switch
+sits outside the input switches, so that no summing-node riser crosses that track. The summing node's port
+drops over the strapped Cf hold switch, whose own risers stand at its ends.
+
 OTA1's input pair is 14 single fingers of 10 um in the order dummy, ABBAABBAABBA, dummy, in an N-well of its
 own tied to TAIL. The first-stage loads and the second stage are mirrored about the pair's axis, P side on
 the left. CMFB1 and the switch cell are mirrored about their own axes in the same way. The four input-switch
@@ -59,29 +68,32 @@ Checks and extraction
 ``signoff run signoff/sacora_mdac1.toml`` runs the kit's KLayout DRC deck, LVS (Magic and netgen, flat)
 against ``build/layout/sacora_mdac1.spice`` (the MDAC with OTA1 and CMFB1 as plain subcircuits), and
 capacitance-only extraction. Its own row bounds the difference in wiring capacitance between the summing
-nodes, read from the extraction by ``sacora/wiring.py``. The clean-clone runs of commits dae3a13 and 8006e37
-give the same figures:
+nodes, read from the extraction by ``sacora/wiring.py``. On the layout as drawn now it gives:
 
-=================================== ======================
-Figure                              Value
-=================================== ======================
-DRC                                 no violation
-LVS                                 162 devices and 34 ports match
-Wiring capacitance, whole cell      2254 fF
-Wiring on SUMP, SUMN                109.0 fF, 104.0 fF
-Summing-node imbalance              5.0 fF (at most 10)
-=================================== ======================
+============================================ ======================
+Figure                                       Value
+============================================ ======================
+DRC                                          no violation
+LVS                                          162 devices and 34 ports match
+Wiring capacitance, whole cell               2252 fF
+Wiring on SUMP, SUMN                         110.0 fF, 104.9 fF
+Summing-node imbalance                       5.0 fF (at most 10)
+VINP to BSP and to BFP (VINN to BSN, BFN)    11.7 fF, 11.9 fF
+VINP to SUMP (VINN to SUMN)                  0.03 fF
+============================================ ======================
 
-The summing nodes carry seven times the 15 fF that the schematic's estimate gave them. Of SUMP's 109 fF,
-46 fF go to VSS, 25 fF to SUMN (the two tracks run side by side through the channel) and 14 fF to Cs and Cf's
-own bottom plates. SUMN has 23 fF to VSS and 17 fF to VDD. SUMP sees more ground because its rows lie next
-to the VSS dummy rows. ``signoff/sacora.toml`` simulates this extraction in every bench that holds stage 1,
+The summing nodes carry seven times the 15 fF that the schematic's estimate gave them. Of SUMP's 110 fF,
+47 fF go to VSS, 27 fF to SUMN (the two tracks run side by side through the channel) and 15 fF to Cs and Cf's
+own bottom plates. SUMN has 24 fF to VSS and 18 fF to VDD. SUMP sees more ground because its rows lie next
+to the VSS dummy rows. Most of each input's 12 fF to a bottom plate lies between the strips of the input
+switches themselves: Magic's extraction of a lone input PMOS and NMOS, as the kit's generator draws them,
+gives 8.4 fF and 2.0 fF between source and drain. ``signoff/sacora.toml`` simulates this extraction in every bench that holds stage 1,
 and keeps the estimated loads on the routes between cells (outputs and inputs) until the stage is drawn.
 
 Joined fingers
 --------------
 
-Magic extracts every finger as a transistor of its own, so the drawn MDAC has 424 transistors where joined
+Magic extracts every finger as a transistor of its own, so the drawn MDAC has 464 transistors where joined
 fingers leave 131, and convert took about 40 % more CPU time. ``make layout``
 therefore passes Magic's extraction through ``sacora/merge.py``, which joins fingers in parallel (same
 model, gate, bulk, length and finger width, drain and source either way round) into one device with

@@ -45,8 +45,10 @@ proc mdac1_switches::riser {net layer x y} {
 # TRANSISTORS
 
 # Gate contacts face the channel. Even strips carry DRAIN; MIRROR puts the
-# gate tap on the right and flips the strip order.
-proc mdac1_switches::fet {type inst left bottom w l nf drain gate source mirror} {
+# gate tap on the right and flips the strip order. A STRAP device (PMOS only)
+# joins its drains on Metal2 along the bottom of the strips and its sources
+# along the top, and leaves its risers to the caller.
+proc mdac1_switches::fet {type inst left bottom w l nf drain gate source mirror {strap 0}} {
     set pitch [expr {$l + 0.38}]
     set width [expr {$nf * $l + ($nf - 1) * 0.38 + 0.68}]
     set right [expr {$left + $width}]
@@ -74,16 +76,27 @@ proc mdac1_switches::fet {type inst left bottom w l nf drain gate source mirror}
     }
     select clear
 
+    set strips {}
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$left + 0.15 + $i * $pitch}]
         set k [expr {$mirror ? $nf - $i : $i}]
         set net [expr {$k % 2 == 0 ? $drain : $source}]
-        if {$type eq "nmos"} {
+        dict lappend strips $net $x
+        if {$strap} {
+            cut via1 $x [expr {$net eq $drain ? $bottom + 0.22 : $top - 0.22}]
+        } elseif {$type eq "nmos"} {
             cut via1 $x [expr {$top - 0.22}]
             riser $net 2 $x [expr {$top - 0.365}]
         } else {
             stack $x [expr {$bottom + 0.22}] 1 4 0.26 0.6 2
             riser $net 4 $x [expr {$bottom + 0.365}]
+        }
+    }
+    if {$strap} {
+        foreach net [list $drain $source] y [list [expr {$bottom + 0.22}] [expr {$top - 0.22}]] {
+            set xs [lsort -real [dict get $strips $net]]
+            rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.15}] \
+                [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.15}]
         }
     }
 
@@ -112,16 +125,17 @@ proc mdac1_switches::fet {type inst left bottom w l nf drain gate source mirror}
 
 # Places a row of devices outward from the axis, P side to the left and its
 # mirror image, with N-side nets, to the right.
-proc mdac1_switches::row {type axis start bottom devices} {
+proc mdac1_switches::row {type axis start bottom devices {strap 0}} {
     set distance $start
     set extent {}
     foreach device $devices {
-        lassign $device name w l nf pside nside
+        lassign $device name w l nf pside nside own
+        set strapped [expr {$own ne "" ? $own : $strap}]
         set width [expr {$nf * $l + ($nf - 1) * 0.38 + 0.68}]
         set inner $distance
         set outer [expr {$distance + $width}]
-        fet $type ${name}_p [expr {$axis - $outer}] $bottom $w $l $nf {*}$pside 0
-        fet $type ${name}_n [expr {$axis + $inner}] $bottom $w $l $nf {*}$nside 1
+        fet $type ${name}_p [expr {$axis - $outer}] $bottom $w $l $nf {*}$pside 0 $strapped
+        fet $type ${name}_n [expr {$axis + $inner}] $bottom $w $l $nf {*}$nside 1 $strapped
         lappend extent [list $inner $outer]
         set distance [expr {$outer + 1.2}]
     }
@@ -186,10 +200,12 @@ proc draw_mdac1_switches {name} {
         {pis 5.2 0.2 15 {BSP SWINB VINP} {BSN SWINB VINN}}
     }
     # The input switches' well is on VCM, so the VDD wells keep NW.b1 clear of it.
+    # The Cf hold switch is strapped, so that the summing node's port, which
+    # drops over it, runs over none of its risers.
     set vdd_devices {
-        {phf  4.0 0.3 1 {BFP SWHOLDB VCM} {BFN SWHOLDB VCM}}
+        {phf  5.0 0.3 8 {BFP SWHOLDB VCM} {BFN SWHOLDB VCM} 1}
         {pfb  5.0 0.3 8 {BFP P2B FBP}     {BFN P2B FBN}}
-        {phs  4.0 0.3 1 {BSP SWHOLDB VCM} {BSN SWHOLDB VCM}}
+        {phs  5.0 0.3 8 {BSP SWHOLDB VCM} {BSN SWHOLDB VCM}}
         {pdp  5.0 0.3 4 {BSP SPB REFP}    {BSN SPB REFN}}
         {pdz  5.0 0.3 8 {BSP SZB VCM}     {BSN SZB VCM}}
         {pdn  5.0 0.3 4 {BSP SNB REFN}    {BSN SNB REFP}}
@@ -226,15 +242,17 @@ proc draw_mdac1_switches {name} {
 
     # NMOS ROW
     # Reset switches are split in two halves so both sides see the same load.
+    # The top-plate switch sits outside the input switches, so that no riser of
+    # the summing node crosses the input's track.
     set nmos_devices {
         {mrst 4.0 0.3  1 {OUTP P1 OUTN}   {OUTP P1 OUTN}}
         {mrsa 1.0 0.3  1 {AP P1 AN}       {AP P1 AN}}
-        {mt   3.0 0.13 2 {SUMP P1E VCMI}  {SUMN P1E VCMI}}
-        {mfb  5.0 0.3  4 {BFP P2 FBP}     {BFN P2 FBN}}
-        {mhf  2.0 0.3  1 {BFP SWHOLD VCM} {BFN SWHOLD VCM}}
         {mif  5.2 0.3  5 {BFP SWIN VINP}  {BFN SWIN VINN}}
         {mis  5.2 0.3  5 {BSP SWIN VINP}  {BSN SWIN VINN}}
-        {mhs  2.0 0.3  1 {BSP SWHOLD VCM} {BSN SWHOLD VCM}}
+        {mt   3.0 0.13 2 {SUMP P1E VCMI}  {SUMN P1E VCMI}}
+        {mfb  5.0 0.3  4 {BFP P2 FBP}     {BFN P2 FBN}}
+        {mhf  5.0 0.3  4 {BFP SWHOLD VCM} {BFN SWHOLD VCM}}
+        {mhs  5.0 0.3  4 {BSP SWHOLD VCM} {BSN SWHOLD VCM}}
         {mdp  5.0 0.3  2 {BSP SP REFP}    {BSN SP REFN}}
         {mdz  5.0 0.3  4 {BSP SZ VCM}     {BSN SZ VCM}}
         {mdn  5.0 0.3  2 {BSP SN REFN}    {BSN SN REFP}}
@@ -253,9 +271,10 @@ proc draw_mdac1_switches {name} {
     # and a Metal4 riser of different nets never share a track span. P and N
     # nets that stay on their own half share one track.
     set tracks {
+        {VINP VINN}
         CALHOLD CALHOLDB SWINN SWHOLDN P1 P1E P2 SP SZ SN SWIN SWHOLD VCMI
         {SUMP SUMN} AP AN
-        {VINP VINN} {BSP BSN} {BFP BFN} VCM REFP REFN {FBP FBN} OUTP OUTN
+        {BSP BSN} {BFP BFN} VCM REFP REFN {FBP FBN} OUTP OUTN
         SWINB SWHOLDB P2B SPB SZB SNB P1B
     }
     set index 0
@@ -269,11 +288,47 @@ proc draw_mdac1_switches {name} {
 
     # PMOS ROW
     set p_bottom [expr {$track_top + 1.0}]
-    set vcm_extent [${ns}::row pmos $axis 0.6 $p_bottom $vcm_devices]
+    set vcm_extent [${ns}::row pmos $axis 0.6 $p_bottom $vcm_devices 1]
     set vcm_outer [lindex $vcm_extent end 1]
+
+    # Input switch straps
+    # One source strap joins both input switches of a side, and each strap
+    # leaves on one riser. The input's riser falls outside the Cs switch, clear
+    # of its gate tap, so that it runs over no strip.
+    lassign [lindex $vcm_extent 0] f_inner f_outer
+    lassign [lindex $vcm_extent 1] s_inner s_outer
+    set drain_y [expr {$p_bottom + 0.22}]
+    set source_y [expr {$p_bottom + [lindex $vcm_devices 0 1] - 0.22}]
+    foreach sign {-1 1} input {VINP VINN} cf {BFP BFN} cs {BSP BSN} {
+        set x1 [expr {$axis + $sign * ($f_inner + 0.02)}]
+        set x2 [expr {$axis + $sign * ($s_outer + 1.03)}]
+        ${ns}::rect metal2 [expr {min($x1, $x2)}] [expr {$source_y - 0.15}] \
+            [expr {max($x1, $x2)}] [expr {$source_y + 0.15}]
+        foreach net [list $input $cf $cs] \
+                distance [list [expr {$s_outer + 0.9}] [expr {($f_inner + $f_outer) / 2}] \
+                    [expr {($s_inner + $s_outer) / 2}]] \
+                y [list $source_y $drain_y $drain_y] {
+            set x [expr {round(($axis + $sign * $distance) / 0.005) * 0.005}]
+            ${ns}::stack $x $y 2 4 0.26 0.6 3
+            ${ns}::riser $net 4 $x [expr {$y + 0.145}]
+        }
+    }
     set vdd_start [expr {$vcm_outer + 3.6}]
     set vdd_extent [${ns}::row pmos $axis $vdd_start $p_bottom $vdd_devices]
     set vdd_outer [lindex $vdd_extent end 1]
+
+    # Cf hold switch straps: the drain leaves at the outer end, beside the
+    # gate tap, and VCM at the inner end.
+    lassign [lindex $vdd_extent 0] h_inner h_outer
+    set h_source_y [expr {$p_bottom + [lindex $vdd_devices 0 1] - 0.22}]
+    foreach sign {-1 1} cf {BFP BFN} {
+        foreach net [list $cf VCM] distance [list [expr {$h_outer - 0.15}] [expr {$h_inner + 0.83}]] \
+                y [list $drain_y $h_source_y] {
+            set x [expr {round(($axis + $sign * $distance) / 0.005) * 0.005}]
+            ${ns}::stack $x $y 2 4 0.26 0.6 3
+            ${ns}::riser $net 4 $x [expr {$y + 0.145}]
+        }
+    }
 
     # Wells and ties
     set tap_y [expr {$p_bottom + 5.7}]
@@ -328,7 +383,13 @@ proc draw_mdac1_switches {name} {
             lappend free [list $net $mid]
         }
     }
+    # Nets with a single landing, the inputs, take theirs first.
+    set single {}
+    set several {}
     foreach entry [lsort -real -index 1 $direct] {
+        if {[llength [lindex $entry 2]] == 1} { lappend single $entry } else { lappend several $entry }
+    }
+    foreach entry [concat $single $several] {
         lassign $entry net mid stacks
         set best {}
         foreach s [lsort -real -index 0 $stacks] {

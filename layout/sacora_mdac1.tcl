@@ -15,14 +15,18 @@ set mdac1_parts {
 # Channel tracks from the bottom up. The summing nodes run lowest, between the supplies, and the clocks
 # run farthest from them.
 set mdac1_tracks {
-    VSS SUMP SUMN VDD AP AN BSP BFP BSN BFN VINP VINN REFP REFN VCM VCMI OUTP OUTN FBP FBN
+    VSS SUMP SUMN VDD AP AN BSP BFP BSN BFN REFP REFN VCM VCMI OUTP OUTN FBP FBN
     VCMFBA VCMFBC VBNA VBNC VBP VBN0 VA0 VBP0 CALHOLD SP SPB SZ SZB SN SNB P1E P1 P1B P2 P2B
 }
 set mdac1_internal {AP AN BSP BFP BSN BFN}
 set mdac1_supplies {VDD VSS}
 
+# The inputs stay out of the channel, where they would cross the summing nodes' tracks. Their ports are
+# the switch part's own pins.
+set mdac1_local {VINP VINN}
+
 proc draw_sacora_mdac1 {} {
-    global mdac1_parts mdac1_tracks mdac1_internal mdac1_supplies
+    global mdac1_parts mdac1_tracks mdac1_internal mdac1_supplies mdac1_local
 
     # DRAW AND MEASURE THE PARTS
     set gap 4.0
@@ -79,8 +83,17 @@ proc draw_sacora_mdac1 {} {
         }
         set y [expr {$y + $half + 0.6}]
     }
+    foreach net $mdac1_local {
+        set pin [dict get $pins $net]
+        if {[llength $pin] != 1} { error "$net has [llength $pin] pins, expected one" }
+        lassign [lindex $pin 0] xp top
+        box values [format %.3fum [expr {$xp - 0.2}]] [format %.3fum [expr {$top - 1.0}]] \
+            [format %.3fum [expr {$xp + 0.2}]] [format %.3fum $top]
+        label $net c metal2
+        port make
+    }
     foreach net [dict keys $pins] {
-        if {$net ni $mdac1_tracks} { error "sub-cell pin on $net has no track" }
+        if {$net ni $mdac1_tracks && $net ni $mdac1_local} { error "sub-cell pin on $net has no track" }
     }
     save sacora_mdac1
     return [dict create width $width height $y]

@@ -62,15 +62,16 @@ xmifn BFN SWIN VINN VSS sg13_lv_nmos w=26u l=0.3u ng=5 m=1
 xpifn BFN SWINB VINN VCM sg13_lv_pmos w=78u l=0.2u ng=15 m=1
 
 * CALIBRATION HOLD SWITCHES
-* Small: the held level is DC and settles within 2 ns.
-xmhsp BSP SWHOLD VCM VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
-xphsp BSP SWHOLDB VCM VDD sg13_lv_pmos w=4u l=0.3u ng=1 m=1
-xmhfp BFP SWHOLD VCM VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
-xphfp BFP SWHOLDB VCM VDD sg13_lv_pmos w=4u l=0.3u ng=1 m=1
-xmhsn BSN SWHOLD VCM VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
-xphsn BSN SWHOLDB VCM VDD sg13_lv_pmos w=4u l=0.3u ng=1 m=1
-xmhfn BFN SWHOLD VCM VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
-xphfn BFN SWHOLDB VCM VDD sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+* As wide as the DAC's VCM pair. The off input switches couple about 12 fF from each input pin into each
+* bottom plate, and the held level moves by that current times this pair's resistance when stage 1 samples.
+xmhsp BSP SWHOLD VCM VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xphsp BSP SWHOLDB VCM VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
+xmhfp BFP SWHOLD VCM VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xphfp BFP SWHOLDB VCM VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
+xmhsn BSN SWHOLD VCM VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xphsn BSN SWHOLDB VCM VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
+xmhfn BFN SWHOLD VCM VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+xphfn BFN SWHOLDB VCM VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 
 * FEEDBACK SWITCHES
 * Inside the loop: 20/40 um keeps the R*Cf pole above ten times the crossover at ss_cold.
