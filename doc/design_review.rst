@@ -156,7 +156,8 @@ A run named as pending is listed in ``signoff/pending`` and has not been made ye
      - medium
      - The model-moving fault is a stage-2 comparator wired with the other comparator's reference order,
        which neither calibration nor redundancy absorbs and which the comparator deck sees.
-     - The faults check of ``signoff/sacora.toml`` (cmp2_reference_swapped, fails the sndr row).
+     - The faults check of ``signoff/sacora.toml`` (cmp2_reference_swapped, fails the SNDR row at tt,
+       sndr_tt).
    * - 19
      - Once the model is built the whole run needs about 169 CPU-minutes against 150.
      - high

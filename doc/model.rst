@@ -372,5 +372,6 @@ Planted fault
 ``tests/faults/cmp2_reference_swapped.patch`` wires stage 2's low comparator with the high comparator's
 reference order. The comparator deck then finds both stage-2 trip points near +125 mV, and the model
 converts the sine at 36.7 dB SNDR at tt (``signoff sim signoff/sacora.toml model --corner tt`` on a patched
-copy), against the 57 dB of the specification. signoff's fault check reruns the sndr row with the patch at
-every corner.
+copy), against the 57 dB of the specification. signoff's fault check reruns the project's own sndr_tt row,
+the same figure at tt, with the patch. The clean-clone run of commit a60fd81, which still reran the sndr row,
+gave 36.7 to 37.3 dB at all four corners.

@@ -20,7 +20,9 @@ RESET_CYCLES = 2
 # cycles after it reports ready.
 RAMP_START_CYCLE = 50
 RAMP_POINTS = 128
-TAIL_CYCLES = 3
+# The last point's back-end code reaches the logic 1.5 cycles after its ramp cycle, and the logic logs it
+# at the next rising edge.
+TAIL_CYCLES = 2
 LOGIC_OUTPUTS = ["CALHOLD", "F1EN", "F1D_1", "F1D_0", "F2EN", "F2D_1", "F2D_0"]
 SAVED = ["v(xfe.res1p)", "v(xfe.res1n)", "v(resp)", "v(resn)", "v(xfe.p1e)", "v(xfe.p2e)", "v(bclk)"]
 # Share of the swing that a clock has left its rail by when the switch it drives starts to open. The
