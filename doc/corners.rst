@@ -156,3 +156,7 @@ BCLK does, the instants at which stage 2 and the back end hold them. Run again w
      - 0.6003 / 0.5980 V
      - 0.5977 / 0.5965 V
 
+
+The same two runs on commit 430f01e, after the input switches were redrawn and the calibration hold switches
+widened, gave the same start-up times: 1400 / 1350 ns at ff, 1.14 V and 105 C and 1300 / 1350 ns at tt,
+1.14 V and 105 C.

@@ -171,17 +171,23 @@ Every count in the table was read from an Icarus run of ``tests/logic/sacora_cal
 which counts rising clock edges from the rise of rst_n to the edge at which ready is high. It gave the
 same count for the calibration after a second reset. ``tests/test_cal_logic.py`` checks the formula at
 avg = 0, 2 and 5, and the logic bench checks it at every avg from 0 to 8 and at 15 on the present logic
-(clean-clone run of commit 19835dd).
+(clean-clone run of commit 430f01e).
 
 avg is read once per calibration. The logic copies the pin in every start-up cycle and keeps the copy it
 takes at the 20th rising edge after rst_n rises, the last start-up cycle. A change of the pin after that
 edge has no effect until the next calibration, which starts with the next reset. The convert bench runs at
 avg = 0, because its transistor run has no noise, and the model bench at avg = 6.
 
+The input need not be quiet while the logic calibrates. With CALHOLD high the input switches stay open and
+each bottom plate of stage 1 is held on VCM through a 20/40 um switch pair, against about 12 fF of coupling
+from the input through the open switches. The convert bench calibrates at tt with a -1 dBFS sine at
+4.375 MHz on the input as well, and the weights it sets stay within 0.1 % of the stage gains (rows
+busy_weight1_error, busy_weight2_error and busy_cal_error below).
+
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 19835dd (``.ci/run`` with an empty HOME,
+Every figure below comes from the clean-clone CI run of commit 430f01e (``.ci/run`` with an empty HOME,
 which runs ``make test`` and so ``signoff run signoff/sacora.toml``, on 8 cores). In that run the stage-1
 MDAC is simulated from its extracted layout (Magic's capacitance-only extraction with the fingers joined)
 and every other block from its schematic. The source column says which. The model rows come from the
@@ -189,7 +195,7 @@ real-number model with parameters from block simulations at the same corner, wit
 its noise is an estimate from ``.noise`` and kT/C. The offset and threshold rows give the worst of 30
 mismatch samples.
 
-.. list-table:: Rows of the specification at every corner (clean-clone run of commit 19835dd)
+.. list-table:: Rows of the specification at every corner (clean-clone run of commit 430f01e)
    :header-rows: 1
    :widths: 24 11 9 9 9 9 16 13
 
@@ -203,7 +209,7 @@ mismatch samples.
      - Status
    * - Calibrated error, typical (function_tt)
      - at most 1.0 LSB
-     - 0.054
+     - 0.055
      -
      -
      -
@@ -211,42 +217,42 @@ mismatch samples.
      - met
    * - Calibrated error (cal_error)
      - at most 1.0 LSB
-     - 0.054
      - 0.055
-     - 0.071
-     - 0.062
+     - 0.070
+     - 0.070
+     - 0.075
      - transistors, stage 1 extracted
      - met
    * - Calibrated error, stretch (cal_error_stretch)
      - at most 0.6 LSB
-     - 0.054
      - 0.055
-     - 0.071
-     - 0.062
+     - 0.070
+     - 0.070
+     - 0.075
      - transistors, stage 1 extracted
      - met
    * - Stage-1 weight error (weight1_error)
      - at most 0.1 %
-     - 0.030
-     - 0.051
-     - 0.054
-     - 0.009
+     - 0.046
+     - 0.058
+     - 0.046
+     - 0.015
      - transistors, stage 1 extracted
      - met
    * - Stage-2 weight error (weight2_error)
      - at most 0.1 %
-     - 0.021
-     - 0.045
-     - 0.032
+     - 0.051
+     - 0.044
+     - 0.031
      - 0.004
      - transistors, stage 1 extracted
      - met
    * - Stage-1 gain error, uncalibrated (gain1_error)
      - none, %
-     - -0.19
-     - -0.22
      - -0.31
-     - -0.23
+     - -0.33
+     - -0.42
+     - -0.37
      - transistors, stage 1 extracted
      - reported
    * - Stage-2 gain error, uncalibrated (gain2_error)
@@ -259,18 +265,18 @@ mismatch samples.
      - reported
    * - Residue 40 ns into the amplify phase (settle)
      - at most 0.5 mV
-     - 0.0015
-     - 0.0089
-     - 0.0161
+     - 0.0011
+     - 0.0082
+     - 0.0164
      - 0.0005
      - stage 1 extracted
      - met
    * - Stage-1 phase margin (pm_stage1)
      - 60 to 180 deg
-     - 86.8
-     - 87.8
-     - 87.9
-     - 84.4
+     - 86.7
+     - 87.6
+     - 87.7
+     - 84.2
      - stage 1 extracted
      - met
    * - Stage-2 phase margin (pm_stage2)
@@ -283,10 +289,10 @@ mismatch samples.
      - met
    * - Common-mode phase margin, worst loop (pm_cm)
      - 60 to 180 deg
-     - 97.0
-     - 89.8
-     - 96.6
-     - 103.6
+     - 96.8
+     - 89.7
+     - 96.5
+     - 103.4
      - stage 1 extracted, stage 2 schematic
      - met
    * - Start-up of the output common mode (startup)
@@ -299,7 +305,7 @@ mismatch samples.
      - met
    * - Untrimmed offset of stage 1 alone, worst of 30 (offset)
      - at most 6 mV
-     - 2.33
+     - 2.56
      -
      -
      -
@@ -323,26 +329,26 @@ mismatch samples.
      - met
    * - Model's stage-2 residue against the transistors' (model_match)
      - at most 1.5 mV
-     - 0.078
-     - 0.126
-     - 0.134
-     - 0.136
+     - 0.031
+     - 0.075
+     - 0.097
+     - 0.101
      - model against transistors, stage 1 extracted
      - met
    * - SNDR near Nyquist (sndr)
      - at least 57 dB
-     - 59.3
-     - 58.1
-     - 58.9
-     - 58.7
+     - 59.13
+     - 58.00
+     - 58.80
+     - 58.99
      - model, noise estimated
      - met
    * - SNDR near Nyquist, stretch (sndr_stretch)
      - at least 59 dB
-     - 59.3
-     - 58.1
-     - 58.9
-     - 58.7
+     - 59.13
+     - 58.00
+     - 58.80
+     - 58.99
      - model, noise estimated
      - not met at ss_cold, ss_hot and ff_hot
    * - Logic bench, failed checks (logic_bench)
@@ -401,12 +407,48 @@ mismatch samples.
      -
      - flow constraints as OpenSTA holds them
      - met
+   * - SNDR near Nyquist at tt, on which the comparator fault is judged (sndr_tt, own)
+     - at least 57 dB
+     - 59.13
+     -
+     -
+     -
+     - model, noise estimated
+     - met
+   * - Stage-1 weight error, calibrated with a -1 dBFS sine on the input (busy_weight1_error, own)
+     - at most 0.1 %
+     - 0.031
+     -
+     -
+     -
+     - transistors, stage 1 extracted
+     - met
+   * - Stage-2 weight error, calibrated with a -1 dBFS sine on the input (busy_weight2_error, own)
+     - at most 0.1 %
+     - 0.051
+     -
+     -
+     -
+     - transistors, stage 1 extracted
+     - met
+   * - Calibrated error with the weights set under that sine (busy_cal_error, own)
+     - at most 1.0 LSB
+     - 0.071
+     -
+     -
+     -
+     - transistors, stage 1 extracted
+     - met
 
 Units are those of the limit. An empty cell is a corner at which the specification does not state the
 row. The calibrated-error rows are in 10-bit LSB of input (0.977 mV), and the weight errors in percent.
 The logic and flow rows are judged once, at tt, because no transistor corner bears on them. The logic bench
 calibrates the model with fixed parameters (``tests/cases/logic.params``), and the flow times the routed
-logic at the standard cells' own slow and fast corners (``doc/flow.rst``).
+logic at the standard cells' own slow and fast corners (``doc/flow.rst``). The three rows of the calibration
+under a sine are the project's own and are judged at tt, where each such calibration costs about 6
+CPU-minutes. They take the worse of the sine's phases that the run gives (90 degrees in CI). The sndr_tt row
+repeats the sndr figure at tt for the planted comparator fault, which signoff then reruns at that corner
+alone.
 
 The offset row is stage 1's, with D1 forced to 0. Stage 2's offset, half its own value at the input, is not
 included.
@@ -414,9 +456,9 @@ included.
 Rows not met
 ~~~~~~~~~~~~
 
-- The SNDR stretch row of 59 dB is met at tt (59.3 dB) and missed at ss_cold (58.1 dB), ss_hot (58.9 dB)
-  and ff_hot (58.7 dB), from the model with estimated noise. At ss_cold the spread of stage 1's tracking
-  delay sets the SFDR at 63.3 dB. At the other corners the SNR sets it, and the opamps' noise stands at two
+- The SNDR stretch row of 59 dB is met at tt (59.13 dB) and missed at ss_cold (58.00 dB), ss_hot (58.80
+  dB) and ff_hot (58.99 dB), from the model with estimated noise. At ss_cold the spread of stage 1's
+  tracking delay sets the SFDR at 63.2 dB. At the other corners the SNR sets it, and the opamps' noise stands at two
   to three times its budget (``doc/model.rst``, ``doc/ota_gain.rst``).
 
 Further figures of the same run
@@ -432,20 +474,25 @@ Further figures of the same run
      - ss_hot
      - ff_hot
    * - Digital weights W1, W2 after calibration (back-end codes, convert)
-     - 3261.5, 1634.0
-     - 3259.5, 1633.5
-     - 3253.0, 1632.0
-     - 3259.0, 1633.5
+     - 3253.0, 1633.5
+     - 3252.0, 1633.5
+     - 3246.0, 1632.0
+     - 3250.0, 1633.5
+   * - Digital weights W1, W2 after calibration with the sine at 90 degrees (convert)
+     - 3253.5, 1633.5
+     -
+     -
+     -
    * - Stage-1 and stage-2 loop crossover (MHz)
      - 48.4, 51.1
-     - 50.3, 52.4
+     - 50.4, 52.4
      - 38.7, 40.7
      - 46.7, 49.7
    * - SNR, SFDR near Nyquist (dB, model)
-     - 59.5, 75.0
-     - 59.7, 63.3
-     - 59.2, 70.8
-     - 58.7, 81.5
+     - 59.3, 75.3
+     - 59.7, 63.2
+     - 59.1, 70.8
+     - 59.0, 83.9
    * - Decisions where the model's comparators differ from the transistors'
      - 0
      - 0
@@ -454,12 +501,12 @@ Further figures of the same run
 
 The drawn MDAC alone passes ``signoff run signoff/sacora_mdac1.toml`` in the same run: no DRC violation,
 162 devices and 34 ports matched by LVS, and 5.0 fF between the wiring capacitances of the two summing
-nodes (109.0 and 104.0 fF, at most 10 fF apart). It measures 341.4 x 127.5 um (43,517 um², signoff's
+nodes (110.0 and 104.9 fF, at most 10 fF apart). It measures 360.4 x 125.5 um (45,223 um², signoff's
 area figure of that run), which the specification reports without a limit.
 
 Outside the four corners, the start-up bench gives 1400 ns at ff, 1.14 V and 105 C and 1350 ns at tt,
-1.14 V and 105 C, with stage 1 extracted (``signoff sim`` with ``--at``, commit eefd0a2,
-``doc/corners.rst``).
+1.14 V and 105 C, with stage 1 extracted (``signoff sim`` with ``--at`` on commit 430f01e, as on eefd0a2
+before the input switches were redrawn, ``doc/corners.rst``).
 
 The calibration logic routes to 2498 cells and 27,648 um² of standard-cell area on a 300 x 300 um die in the
 same run. Its worst setup slack is 28.7 ns at the slow corner (29.5 ns fast) and its worst hold slack
@@ -471,7 +518,7 @@ Plots
 
 The plots are made by ``make plots`` (``python3 -m sacora.plots BUILD doc/plots``) from the run folders
 that ``signoff run`` leaves in ``build/signoff/sacora/spec``. Those in ``doc/plots`` were made from the
-clean-clone CI run of commit 19835dd, and each names that run at its foot.
+clean-clone CI run of commit 430f01e, and each names that run at its foot.
 
 .. image:: plots/cal_error.png
 

@@ -565,8 +565,9 @@ from SUMP to BFP, in parallel with Cf: the quiet W1 fell by 26 codes and the sta
 the 3.6 fF.
 
 The residue in the transfer copy now moves by at most 0.067 mV. In the convert bench at tt (``make
-convert-busy``) the sine at 0 and 90 degrees gave W1 of 3252.5 and 3253.5 codes against 3253.0 from the quiet
-calibration and a direct 3254.5, and W2 of 1633.5 at both phases, as in the quiet calibration, against a
-direct 1634.3: weight errors of at most 0.062 % and 0.051 % and a calibrated error of 0.071 LSB. What is left
-is the half-code step of an avg = 0 weight. The larger junctions on the bottom plates lengthen stage 1's
-tracking delay a little.
+convert-busy`` on the circuit of commit a60fd81) the sine at 0 and 90 degrees gave W1 of 3252.5 and 3253.5
+codes against 3253.0 from the quiet calibration and a direct 3254.5, and W2 of 1633.5 at both phases, as in
+the quiet calibration, against a direct 1634.3: weight errors of at most 0.062 % and 0.051 % and a
+calibrated error of 0.071 LSB. What is left is the half-code step of an avg = 0 weight. The larger junctions
+on the bottom plates lengthen stage 1's tracking delay by 4 to 9 ps (``doc/sampling.rst``), and the model's
+SNDR at ss_cold went from 58.08 to 58.00 dB between the clean-clone runs of d1c2380 and a60fd81.

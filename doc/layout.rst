@@ -16,7 +16,7 @@ Four parts sit side by side, 4 um apart, with their pins on Metal2 along their t
 ================== ================= ==================================================================
 Part               Size (um)         Contents
 ================== ================= ==================================================================
-``mdac1_switches`` 124.0 x 32.3      Input, hold, DAC, feedback, top-plate and reset switches, and the
+``mdac1_switches`` 124.9 x 32.3      Input, hold, DAC, feedback, top-plate and reset switches, and the
                                      sampling drivers (kit standard cells)
 ``mdac1_caps``     87.1 x 83.7       Cs and Cf of both sides, 16 units of 125 fF, with a ring of dummies
 ``mdac1_ota``      62.0 x 74.0       OTA1 with its Miller and neutralization capacitors
@@ -68,7 +68,7 @@ Checks and extraction
 ``signoff run signoff/sacora_mdac1.toml`` runs the kit's KLayout DRC deck, LVS (Magic and netgen, flat)
 against ``build/layout/sacora_mdac1.spice`` (the MDAC with OTA1 and CMFB1 as plain subcircuits), and
 capacitance-only extraction. Its own row bounds the difference in wiring capacitance between the summing
-nodes, read from the extraction by ``sacora/wiring.py``. On the layout as drawn now it gives:
+nodes, read from the extraction by ``sacora/wiring.py``. The clean-clone run of commit 430f01e gives:
 
 ============================================ ======================
 Figure                                       Value

@@ -52,17 +52,17 @@ settled, so the slope stays at 5 mV/ns.
 Results
 -------
 
-From the extracted layout of the stage-1 MDAC, ``signoff sim signoff/sacora.toml sampling --corner C -j 1``
-for each corner. The model bench runs the same deck, and in the clean-clone run of commit 8006e37 it gave
-every delay below to the tenth of a picosecond.
+From the extracted layout of the stage-1 MDAC, as the model bench ran the deck at each corner in the
+clean-clone run of commit a60fd81. ``signoff sim signoff/sacora.toml sampling --corner C -j 1`` runs the same
+deck alone.
 
 ========= ============ ============ =============== ========
 Corner    Least (ns)   Most (ns)    Spread (ns)     Budget
 ========= ============ ============ =============== ========
-tt        0.129        0.158        0.029           met
-ss_cold   0.139        0.232        0.092           met
-ss_hot    0.146        0.208        0.062           met
-ff_hot    0.115        0.138        0.023           met
+tt        0.134        0.164        0.030           met
+ss_cold   0.144        0.241        0.096           met
+ss_hot    0.152        0.216        0.064           met
+ff_hot    0.119        0.143        0.024           met
 ========= ============ ============ =============== ========
 
 The ten delays of the same runs, in ps:
@@ -72,10 +72,10 @@ Corner      Rising                                  Falling
 ----------- --------------------------------------- ---------------------------------------
 ..          0.36 V  0.48 V  0.60 V  0.72 V  0.84 V  0.36 V  0.48 V  0.60 V  0.72 V  0.84 V
 =========== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
-tt          131.3   155.4   158.3   150.2   134.5   136.8   155.4   158.2   150.0   129.4
-ss_cold     144.6   201.7   231.6   176.8   144.6   150.7   202.7   231.3   176.2   139.2
-ss_hot      173.4   208.0   202.6   179.1   154.9   182.5   208.0   202.1   178.3   146.5
-ff_hot      128.9   138.3   135.0   130.7   126.2   132.9   135.1   131.2   126.2   115.1
+tt          136.5   161.2   164.1   155.7   139.5   142.0   161.3   164.0   155.5   134.3
+ss_cold     150.3   209.7   240.8   183.6   149.8   156.4   210.7   240.5   183.0   144.4
+ss_hot      180.6   216.2   210.4   185.9   160.7   189.8   216.2   210.0   185.1   152.2
+ff_hot      134.0   143.3   139.8   135.2   130.6   138.1   140.2   136.1   130.8   119.5
 =========== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 The crossed corners below were not rerun with this record. They come from the schematic and the earlier
@@ -90,7 +90,9 @@ tt, 1.14 V, 105 C (tt, --at)        0.119        0.161        0.042           me
 =================================== ============ ============ =============== ========
 
 The delay still peaks near mid-rail, most at ss_cold, where the sum of the two thresholds comes close to
-the supply. The remaining margin there is 8 %.
+the supply. The remaining margin there is 4 %. The calibration hold switches, as wide as the DAC's VCM
+pair since commit a60fd81, add junction capacitance to the bottom plates, and every delay came out 4.4 to
+9.2 ps longer than in the clean-clone runs of commits 8006e37 and d1c2380, which gave the earlier delays.
 
 Attempts
 --------

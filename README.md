@@ -38,43 +38,51 @@ The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-onl
 joined), and every other block from its schematic with estimated wire loads. The SNDR rows come from the
 real-number model with each corner's parameters, and its noise is an estimate. Every figure below was made
 by the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
-612bf86 under `.ci/run` with an empty HOME, on this machine (8 cores), which ended in SIGNOFF PASS. The
-clean-clone run of 19835dd, which the datasheet cites, gave the same figures in every row. Rows that are not met
-stand in `signoff/pending`. `doc/datasheet.rst` gives the same table with each row's source.
+430f01e under `.ci/run` with an empty HOME, on this machine (8 cores), which ended in SIGNOFF PASS. The
+clean-clone run of a60fd81, the same circuit with the comparator fault still judged at every corner and no
+sndr_tt row, gave every other figure below to the digits shown. Rows that are not met stand in
+`signoff/pending`. `doc/datasheet.rst` gives the same table with each row's source.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.054 LSB | | | | met |
-| Calibrated error, every corner | at most 1.0 LSB | 0.054 LSB | 0.055 LSB | 0.071 LSB | 0.062 LSB | met, stage 1 extracted |
-| Stage-1 weight error | at most 0.1 % | 0.030 % | 0.051 % | 0.054 % | 0.009 % | met |
-| Stage-2 weight error | at most 0.1 % | 0.021 % | 0.045 % | 0.032 % | 0.004 % | met |
-| Stage-1 gain error (reported) | none | -0.19 % | -0.22 % | -0.31 % | -0.23 % | |
+| Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.055 LSB | | | | met |
+| Calibrated error, every corner | at most 1.0 LSB | 0.055 LSB | 0.070 LSB | 0.070 LSB | 0.075 LSB | met, stage 1 extracted |
+| Stage-1 weight error | at most 0.1 % | 0.046 % | 0.058 % | 0.046 % | 0.015 % | met |
+| Stage-2 weight error | at most 0.1 % | 0.051 % | 0.044 % | 0.031 % | 0.004 % | met |
+| Stage-1 gain error (reported) | none | -0.31 % | -0.33 % | -0.42 % | -0.37 % | |
 | Stage-2 gain error (reported) | none | -0.25 % | -0.26 % | -0.37 % | -0.31 % | |
-| Residue 40 ns into the amplify phase | at most 0.5 mV | 0.0015 mV | 0.0089 mV | 0.016 mV | 0.0005 mV | met, stage 1 extracted |
-| Stage-1 phase margin | at least 60 deg | 86.8 | 87.8 | 87.9 | 84.4 | met, stage 1 extracted |
+| Residue 40 ns into the amplify phase | at most 0.5 mV | 0.0011 mV | 0.0082 mV | 0.016 mV | 0.0005 mV | met, stage 1 extracted |
+| Stage-1 phase margin | at least 60 deg | 86.7 | 87.6 | 87.7 | 84.2 | met, stage 1 extracted |
 | Stage-2 phase margin | at least 60 deg | 89.0 | 89.8 | 89.9 | 86.9 | met |
-| Common-mode phase margin | at least 60 deg | 97.0 | 89.8 | 96.6 | 103.6 | met, stage 1 extracted |
+| Common-mode phase margin | at least 60 deg | 96.8 | 89.7 | 96.5 | 103.4 | met, stage 1 extracted |
 | Start-up of the output common mode | at most 2000 ns | 1400 ns | 1400 ns | 1300 ns | 1500 ns | met, stage 1 extracted |
-| Untrimmed offset of stage 1 alone, 30 samples | at most 6 mV | 2.33 mV worst | | | | met |
+| Untrimmed offset of stage 1 alone, 30 samples | at most 6 mV | 2.56 mV worst | | | | met |
 | Comparator threshold error, 30 samples | at most 40 mV | | 13.5 mV worst | | | met |
 | Power at 10 MS/s | at most 3.0 mW | 1.93 mW | | | | met |
-| Model's stage-2 residue against the transistors' | at most 1.5 mV | 0.078 mV | 0.126 mV | 0.134 mV | 0.136 mV | met, stage 1 extracted |
-| SNDR near Nyquist (model) | at least 57 dB | 59.3 dB | 58.1 dB | 58.9 dB | 58.7 dB | met, noise estimated |
-| SNDR, stretch (model) | at least 59 dB | 59.3 dB | 58.1 dB | 58.9 dB | 58.7 dB | met at tt only |
-| Calibrated error, stretch | at most 0.6 LSB | 0.054 LSB | 0.055 LSB | 0.071 LSB | 0.062 LSB | met |
+| Model's stage-2 residue against the transistors' | at most 1.5 mV | 0.031 mV | 0.075 mV | 0.097 mV | 0.101 mV | met, stage 1 extracted |
+| SNDR near Nyquist (model) | at least 57 dB | 59.13 dB | 58.00 dB | 58.80 dB | 58.99 dB | met, noise estimated |
+| SNDR, stretch (model) | at least 59 dB | 59.13 dB | 58.00 dB | 58.80 dB | 58.99 dB | met at tt only |
+| Calibrated error, stretch | at most 0.6 LSB | 0.055 LSB | 0.070 LSB | 0.070 LSB | 0.075 LSB | met |
 | Logic bench around the model: failed checks / checks made | 0 / at least 100 | 0 / 695 | | | | met (RTL) |
 | Output bits unknown after reset | at most 0 | 0 | | | | met (RTL) |
 | Flow: routing violations | at most 0 | 0 | | | | met (routed logic) |
 | Flow: worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 28.7 / 0.11 ns | | | | met (routed logic) |
 | Flow: derate | at least 5 % | 5 % | | | | met |
+| SNDR near Nyquist at tt, for the comparator fault (own row, model) | at least 57 dB | 59.13 dB | | | | met, noise estimated |
+| Stage-1 weight error, calibrated with a -1 dBFS sine on the input (own row) | at most 0.1 % | 0.031 % | | | | met, stage 1 extracted |
+| Stage-2 weight error, calibrated with that sine (own row) | at most 0.1 % | 0.051 % | | | | met, stage 1 extracted |
+| Calibrated error with those weights (own row) | at most 1.0 LSB | 0.071 LSB | | | | met, stage 1 extracted |
 
 The offset row is stage 1's, with D1 forced to 0. Stage 2's offset, half its own value at the input, is not
-included.
+included. The last four rows are the project's own. The SNDR at tt is the row on which the planted comparator
+fault is judged. For the other three, convert lets the logic calibrate once more at tt from power-up with a
+-1 dBFS sine at 4.375 MHz on VINP and VINN (phase 90 degrees), and corrects the ramp with the weights that it
+sets.
 
 The loop gains are measured by double injection at pins that each MDAC brings out for the purpose, with stage
 2 or the stage-3 network as load. The drawn MDAC alone passes `signoff run signoff/sacora_mdac1.toml` in the
 same run: no DRC violation, 162 devices and 34 ports matched by LVS, and 5.0 fF between the wiring
-capacitances of the two summing nodes (109.0 and 104.0 fF, at most 10 fF apart). Crossings of the corners
+capacitances of the two summing nodes (110.0 and 104.9 fF, at most 10 fF apart). Crossings of the corners
 outside the locked four are in `doc/corners.rst`. The model's own comparators decided as the transistors did
 at every ramp point of every corner (decision_mismatches = 0). All four planted faults were caught: the
 crossed OTA2 Miller capacitor (8.45 degrees of stage-2 margin at ff_hot), the missing Via4 under a Cf unit
@@ -88,32 +96,35 @@ V and 105 C settle in 1400 and 1350 ns (`doc/corners.rst`). The calibration logi
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner: the ramp (181 cycles, one ngspice thread with Icarus in the same process) | 1221 to 1262 s |
-| convert, one corner: block simulations for the model before the ramp | 61 to 69 s |
-| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 88 to 106 s |
-| flow of the calibration logic (one OpenROAD thread) | 504 s (405 s alone on the machine) |
-| offset, 30 samples at tt | 302 s |
-| threshold, 30 samples at ss_cold | 229 s |
-| startup, one corner | 163 to 175 s |
-| power at tt | 285 s |
-| settle, one corner | 40 to 49 s |
+| convert, one corner: the ramp (180 cycles, one ngspice thread with Icarus in the same process) | 1508 to 1609 s |
+| convert, one corner: block simulations for the model before the ramp | 71 to 80 s |
+| convert at tt: the calibration under the sine (49 cycles) | 389 s |
+| model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 101 to 114 s |
+| flow of the calibration logic (one OpenROAD thread) | 699 s (405 s alone on the machine) |
+| offset, 30 samples at tt | 390 s |
+| threshold, 30 samples at ss_cold | 302 s |
+| startup, one corner | 172 to 199 s |
+| power at tt | 289 s |
+| settle, one corner | 46 to 51 s |
 | loopgain, one corner | 11 to 25 s |
-| logic bench around the model | 12 s |
+| logic bench around the model | 15 s |
 | reset test | under 0.1 s |
-| faults: loopgain, the model bench at four corners each, and the logic bench | 169 s wall on 8 cores |
-| Whole `.ci/run` | 140 CPU-minutes (8346 s user, 69 s system), 26.6 minutes on 8 cores |
+| faults: loopgain at four corners, the model bench at tt, and the logic bench | 94 s wall on 8 cores |
+| Whole `.ci/run` | 173 CPU-minutes (10255 s user, 100 s system), 38.7 minutes on 8 cores |
 
-The convert, model, flow and logic figures are the benches' own `cpu_s` and `cpu_blocks_s` in the clean-clone
-run of commit 612bf86, and the others the wall time of each ngspice run (one thread) in the same run, which
-shared the 8 cores with up to seven other runs. The run of 19835dd took 139 CPU-minutes and that of commit
-8006e37, before the logic's benches and flow, 113 CPU-minutes with convert at 1102 to 1141 s a corner, so the
-host's load moves convert alone by about a tenth. The whole run stays under the 150 CPU-minutes that a 2-core
-machine can carry within CI's 120 minutes. The flow is over the plan's 6 CPU-minutes (`signoff/pending`,
-`doc/flow.rst`). The model bench now drives its sine only at the samples that stage 1 takes, with the same
-codes, which takes back about a CPU-minute over its four corners and the comparator fault's rerun. convert got
-cheaper through KLU, a 2 ns largest step and one sample per forced decision during calibration, with the same
-digital weights and decisions at every corner (`doc/design_failures.rst`, "Whole-circuit simulation ten times
-slower than planned").
+The convert, model, flow and logic figures are the benches' own `cpu_s`, `cpu_blocks_s` and `cpu_busy_s` in
+the clean-clone run of commit 430f01e, and the others the wall time of each ngspice run (one thread) in the
+same run, which shared the 8 cores with up to seven other runs. That run is over the 150 CPU-minutes that a
+2-core machine can carry within CI's 120 minutes, and stands in `signoff/pending`. The clean-clone run of
+d1c2380, before the calibration under the sine, took 148.9 CPU-minutes on the same machine an hour
+earlier, with convert's ramp at 1309 to 1382 s a corner, and every bench ran 10 to 20 % slower in the later
+run. Run side by side at tt, the convert ramps of d1c2380 and of the present circuit took 1299 and 1302 s.
+The calibration under the sine is paid for by the comparator fault's rerun at tt alone (about 270 s), the
+power bench's shorter run (about 60 s) and convert's ramp stopping a cycle sooner (about 30 s). The flow is
+over the plan's 6 CPU-minutes (`signoff/pending`, `doc/flow.rst`). convert got cheaper through KLU, a 2 ns
+largest step and one sample per forced decision during calibration, with the same digital weights and
+decisions at every corner (`doc/design_failures.rst`, "Whole-circuit simulation ten times slower than
+planned").
 
 The design notes in `doc/` give the details: `layout.rst` (the drawn MDAC, its extraction and the joined
 fingers), `design_review.rst` (the review's failing cases and the runs that cover them),
@@ -130,7 +141,7 @@ image. Two commands do the rest on a fresh machine:
 
 | Command | What it does |
 | --- | --- |
-| `make convert` | The main job: installs the Python packages, builds the netlists and the logic, and runs the whole front end on transistors at tt, powering up, calibrating and converting the ramp |
+| `make convert` | The main job: installs the Python packages, builds the netlists and the logic, and runs the whole front end on transistors at tt, powering up, calibrating and converting the ramp, and calibrating once more with a sine on the input |
 | `make test` | The tests: measurement and logic tests (pytest), then `signoff run` on `signoff/sacora_mdac1.toml` and `signoff/sacora.toml`, then prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs its packages and calls `make test`. The Python packages (pytest, NumPy
@@ -138,14 +149,17 @@ and matplotlib) come from PyPI through `make setup`.
 
 Other targets run parts by hand: `make logic` (the logic's testbench and reset test), `make flow` (the
 OpenROAD flow of the logic), `make model-records` (the model's code-density and long-spectrum records at
-the four corners, `doc/model.rst`), `make plots` (the datasheet's plots from a run's folders) and the design
-records in `mk/records.mk` and `mk/ota.mk`.
+the four corners, `doc/model.rst`), `make convert-busy` (convert at tt with the calibration under the sine at 0
+and 90 degrees), `make plots` (the datasheet's plots from a run's folders) and the design records in
+`mk/records.mk` and `mk/ota.mk`.
 
-`make convert` takes about 20 minutes of CPU. It first runs the model's block simulations at tt (about a
-minute), then the transistor ramp. While ngspice runs it prints the simulated clock cycle every 20 cycles
-(`convert: cycle 120 of 181 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight and gain
-errors, the digital and direct weights, model_match_mv and decision_mismatches, cpu_s) and one line per row
-judged at tt. It exits non-zero when any row at tt is missed or has no figure.
+`make convert` takes about 30 minutes of CPU. It first runs the model's block simulations at tt (about a
+minute), then a calibration from power-up with a -1 dBFS sine on the input (about 6 minutes), then the
+transistor ramp. While ngspice runs it prints the simulated clock cycle every 20 cycles (`convert: cycle 120
+of 180 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight and gain errors, the digital
+and direct weights, model_match_mv and decision_mismatches, the busy_ figures of the calibration under the
+sine, cpu_s and cpu_busy_s) and one line per row judged at tt. It exits non-zero when any row at tt is
+missed or has no figure.
 
 ## Layout
 
