@@ -90,9 +90,8 @@ tt, 1.14 V, 105 C (tt, --at)        0.119        0.161        0.042           me
 =================================== ============ ============ =============== ========
 
 The delay still peaks near mid-rail, most at ss_cold, where the sum of the two thresholds comes close to
-the supply. The remaining margin there is 4 %. The calibration hold switches, as wide as the DAC's VCM
-pair since commit a60fd81, add junction capacitance to the bottom plates, and every delay came out 4.4 to
-9.2 ps longer than in the clean-clone runs of commits 8006e37 and d1c2380, which gave the earlier delays.
+the supply. The remaining margin there is 4 %. Of each delay, 4 to 9 ps come from the junction capacitance
+that the calibration hold switches, as wide as the DAC's VCM pair, add to the bottom plates.
 
 Attempts
 --------
