@@ -531,9 +531,10 @@ Calibration moved by a signal on the input
 With a -1 dBFS sine at 4.375 MHz on VINP and VINN while the logic calibrated at avg = 0, the convert bench at
 tt gave weights of 3243.5 and 1614.5 codes at a phase of 90 degrees and 3240.0 and 1632.5 at 0 degrees,
 against direct weights of 3262.47 and 1634.34 (``signoff sim`` at commit c96e9fe, stage 1 extracted). The
-worse of the two phases missed all three rows: weight errors of 0.69 % and 1.21 % and a calibrated error of
-1.35 LSB. Whole runs with the sine during calibration and the ramp after it gave the quiet run's 128 ramp
-codes exactly, so the error lies wholly in the weights.
+worse phase of each row gave weight errors of 0.69 % and 1.21 % and a calibrated error of 1.35 LSB, and
+phase 90 alone missed all three rows. Whole runs of the bench's deck with the sine switched off 50 ns after
+ready and the ramp after it gave the quiet run's 128 ramp codes exactly at both phases, so the error lies
+wholly in the weights.
 
 A copy of the transfer deck at tt with CALHOLD high, D1 forced to 0 and the same sine showed the stage-1
 residue that stage 2 holds moving by up to 3.05 mV against a quiet input over 14 cycles. The extraction
