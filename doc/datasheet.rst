@@ -181,8 +181,8 @@ avg = 0, because its transistor run has no noise, and the model bench at avg = 6
 The input need not be quiet while the logic calibrates. With CALHOLD high the input switches stay open and
 each bottom plate of stage 1 is held on VCM through a 20/40 um switch pair, against about 12 fF of coupling
 from the input through the open switches. The convert bench calibrates at tt with a -1 dBFS sine at
-4.375 MHz on the input as well, and the weights it sets stay within 0.1 % of the stage gains (rows
-busy_weight1_error, busy_weight2_error and busy_cal_error below).
+4.375 MHz on the input as well, and the weights it sets stay within 0.1 % of the direct weights defined
+under Results (rows busy_weight1_error, busy_weight2_error and busy_cal_error below).
 
 Results
 -------
@@ -442,6 +442,11 @@ mismatch samples.
 
 Units are those of the limit. An empty cell is a corner at which the specification does not state the
 row. The calibrated-error rows are in 10-bit LSB of input (0.977 mV), and the weight errors in percent.
+Each weight error compares a weight with the DAC step that it stands for, fitted on transistors over
+convert's 128-point input ramp at the same corner (the direct weights, in back-end codes): W1 with stage
+2's gain times stage 1's DAC step, and W2 with stage 2's DAC step. A stage's gain is not that reference,
+because in a flip-around stage it differs from the DAC step over Vref/2 by half the Cs/Cf ratio error,
+which the calibration absorbs.
 The logic and flow rows are judged once, at tt, because no transistor corner bears on them. The logic bench
 calibrates the model with fixed parameters (``tests/cases/logic.params``), and the flow times the routed
 logic at the standard cells' own slow and fast corners (``doc/flow.rst``). The three rows of the calibration

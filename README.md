@@ -47,8 +47,8 @@ sndr_tt row, gave every other figure below to the digits shown. Rows that are no
 | --- | --- | --- | --- | --- | --- | --- |
 | Calibrated error, typical (function_tt) | at most 1.0 LSB | 0.055 LSB | | | | met |
 | Calibrated error, every corner | at most 1.0 LSB | 0.055 LSB | 0.070 LSB | 0.070 LSB | 0.075 LSB | met, stage 1 extracted |
-| Stage-1 weight error | at most 0.1 % | 0.046 % | 0.058 % | 0.046 % | 0.015 % | met |
-| Stage-2 weight error | at most 0.1 % | 0.051 % | 0.044 % | 0.031 % | 0.004 % | met |
+| Stage-1 weight error, against stage 2's gain times stage 1's DAC step | at most 0.1 % | 0.046 % | 0.058 % | 0.046 % | 0.015 % | met |
+| Stage-2 weight error, against stage 2's DAC step | at most 0.1 % | 0.051 % | 0.044 % | 0.031 % | 0.004 % | met |
 | Stage-1 gain error (reported) | none | -0.31 % | -0.33 % | -0.42 % | -0.37 % | |
 | Stage-2 gain error (reported) | none | -0.25 % | -0.26 % | -0.37 % | -0.31 % | |
 | Residue 40 ns into the amplify phase | at most 0.5 mV | 0.0011 mV | 0.0082 mV | 0.016 mV | 0.0005 mV | met, stage 1 extracted |
