@@ -91,11 +91,12 @@ Cell area                       27648 um²
 The setup slack is 29.5 ns at the fast corner and the hold slack 0.27 ns at the slow one. The hold slack
 sits near the flow's hold margin of 0.1 ns, because the repair stops once that margin is met.
 
-The bench's CPU time is over the plan's 6 CPU-minutes for the flow. Alone on the machine it took 405 s
-(392 s user and 16 s system, 403 s wall, commit 978d29f's logic with the same settings), 283 s of it in
-detailed routing, whose first pass leaves 572 violations and which needs three more. In the CI run it
-shared 8 cores with the other benches and took 561 s. ``doc/design_failures.rst`` lists the settings that
-were tried.
+In the clean-clone CI run of commit 80a24fb the bench took 243 CPU-seconds while it shared 8 cores with
+the other benches, within the plan's 6 CPU-minutes for the flow. On the slower machine of the earlier runs
+it was over: 405 s alone (392 s user and 16 s system, 403 s wall, commit 978d29f's logic with the same
+settings), 283 s of it in detailed routing, and 561 to 699 s in CI runs. Detailed routing's first pass
+leaves 572 violations and needs three more. ``doc/design_failures.rst`` lists the settings that were tried
+to shorten it.
 
 Before the logic lost its negating adders (commit 978d29f), the same flow gave 2708 cells, 28805 um², 29.46
 ns of setup and 0.09 ns of hold slack in 400 s of CPU (commit 7ed23ac).
