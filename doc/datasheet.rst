@@ -440,18 +440,17 @@ mismatch samples.
      - transistors, stage 1 extracted
      - met
 
-Units are those of the limit. An empty cell is a corner at which the specification does not state the
-row. The calibrated-error rows are in 10-bit LSB of input (0.977 mV), and the weight errors in percent.
-Each weight error compares a weight with the DAC step that it stands for, fitted on transistors over
-convert's 128-point input ramp at the same corner (the direct weights, in back-end codes): W1 with stage
-2's gain times stage 1's DAC step, and W2 with stage 2's DAC step. A stage's gain is not that reference,
-because in a flip-around stage it differs from the DAC step over Vref/2 by half the Cs/Cf ratio error,
-which the calibration absorbs.
-The logic and flow rows are judged once, at tt, because no transistor corner bears on them. The logic bench
-calibrates the model with fixed parameters (``tests/cases/logic.params``), and the flow times the routed
-logic at the standard cells' own slow and fast corners (``doc/flow.rst``). The three rows of the calibration
-under a sine are the project's own and are judged at tt, where each such calibration costs about 6
-CPU-minutes. They take the worse of the sine's phases that the run gives (90 degrees in CI). The sndr_tt row
+Units are those of the limit. An empty cell is a corner at which the specification does not state the row. The
+calibrated-error rows are in 10-bit LSB of input (0.977 mV), and the weight errors in percent. Each weight
+error compares a weight with the DAC step that it stands for, fitted on transistors over convert's 128-point
+input ramp at the same corner (the direct weights, in back-end codes): W1 with stage 2's gain times stage 1's
+DAC step, and W2 with stage 2's DAC step. A stage's gain is not that reference, because in a flip-around stage
+it differs from the DAC step over Vref/2 by half the Cs/Cf ratio error, which the calibration absorbs. The
+logic and flow rows are judged once, at tt, because no transistor corner bears on them. The logic bench
+calibrates the model with fixed parameters (``tests/cases/logic.params``), and the flow times the routed logic
+at the standard cells' own slow and fast corners (``doc/flow.rst``). The three rows of the calibration under a
+sine are the project's own and are judged at tt, because each such calibration costs a quarter of the ramp's
+CPU time. They take the worse of the sine's phases that the run gives (90 degrees in CI). The sndr_tt row
 repeats the sndr figure at tt for the planted comparator fault, which signoff then reruns at that corner
 alone.
 
