@@ -36,13 +36,13 @@ CLK ──► CLKGEN (sg13g2 cells) ──► phases    IBIAS ──► BIAS (ca
 
 The stage-1 MDAC is simulated from its extracted layout (Magic's capacitance-only extraction with the fingers
 joined), and every other block from its schematic with estimated wire loads. The SNDR rows come from the
-real-number model with each corner's parameters, and its noise is an estimate. Every figure below was made
-by the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit
-80a24fb under `.ci/run` with an empty HOME, on 8 cores, which ended in SIGNOFF PASS. The clean-clone run of
-430f01e, the same circuit and benches on a slower machine, gave the same figures in every row, and that of
-a60fd81, with the comparator fault still judged at every corner and no sndr_tt row, every other figure to
-the digits shown. Rows that are not met stand in `signoff/pending`. `doc/datasheet.rst` gives the same table
-with each row's source.
+real-number model with each corner's parameters, and its noise is an estimate. Every figure below was made by
+the whole run of `signoff run signoff/sacora.toml` that `make test` started in a clean clone of commit 4bdb85b
+under `.ci/run` with an empty HOME, on 8 cores, which ended in SIGNOFF PASS. The clean-clone runs of 80a24fb
+and of 430f01e (on a slower machine), the same circuit and benches, gave the same figures in every row, and
+that of a60fd81, with the comparator fault still judged at every corner and no sndr_tt row, every other figure
+to the digits shown. Rows that are not met stand in `signoff/pending`. `doc/datasheet.rst` gives the same
+table with each row's source.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -97,34 +97,34 @@ V and 105 C settle in 1400 and 1350 ns (`doc/corners.rst`). The calibration logi
 
 | Run | CPU time |
 | --- | --- |
-| convert, one corner: the ramp (180 cycles, one ngspice thread with Icarus in the same process) | 545 to 577 s |
-| convert, one corner: block simulations for the model before the ramp | 28 to 30 s |
-| convert at tt: the calibration under the sine (49 cycles) | 145 s |
+| convert, one corner: the ramp (180 cycles, one ngspice thread with Icarus in the same process) | 516 to 549 s |
+| convert, one corner: block simulations for the model before the ramp | 29 to 32 s |
+| convert at tt: the calibration under the sine (49 cycles) | 142 s |
 | model bench, one corner (block simulations, calibration and the spectrum in Icarus) | 35 to 43 s |
-| flow of the calibration logic (one OpenROAD thread) | 243 s |
-| offset, 30 samples at tt | 126 s |
-| threshold, 30 samples at ss_cold | 109 s |
-| startup, one corner | 64 to 71 s |
-| power at tt | 105 s |
+| flow of the calibration logic (one OpenROAD thread) | 223 s |
+| offset, 30 samples at tt | 127 s |
+| threshold, 30 samples at ss_cold | 95 s |
+| startup, one corner | 61 to 69 s |
+| power at tt | 99 s |
 | settle, one corner | 19 to 21 s |
 | loopgain, one corner | 5 to 10 s |
-| logic bench around the model | 5 s |
+| logic bench around the model | 6 s |
 | reset test | under 0.1 s |
-| faults: loopgain at four corners, the model bench at tt, and the logic bench | 52 s wall on 8 cores |
-| Whole `.ci/run` | 63.9 CPU-minutes (3790 s user, 43 s system), 14.3 minutes on 8 cores |
+| faults: loopgain at four corners, the model bench at tt, and the logic bench | 48 s wall on 8 cores |
+| Whole `.ci/run` | 60.9 CPU-minutes (3612 s user, 41 s system), 13.4 minutes on 8 cores |
 
 The convert, model, flow and logic figures are the benches' own `cpu_s`, `cpu_blocks_s` and `cpu_busy_s` in
-the clean-clone run of commit 80a24fb, and the others the wall time of each ngspice run (one thread) in the
-same run, which shared the 8 cores with up to seven other runs. The whole run stays under the 150
-CPU-minutes that a 2-core machine can carry within CI's 120 minutes, and the flow under the plan's 6
-CPU-minutes. The host's speed matters more than any one bench. The clean-clone run of 430f01e, the same
-circuit and benches, took 173 CPU-minutes (10255 s user, 100 s system) on the slower machine of the earlier
-runs, with convert's ramp at 1508 to 1609 s a corner and the flow at 699 s, and a host of that speed would
-take CI over the budget. The calibration under the sine is paid for by the comparator fault's rerun at tt
-alone (about 270 s on that machine), the power bench's shorter run (about 60 s) and convert's ramp stopping
-a cycle sooner (about 30 s). convert got cheaper through KLU, a 2 ns largest step and one sample per forced
-decision during calibration, with the same digital weights and decisions at every corner
-(`doc/design_failures.rst`, "Whole-circuit simulation ten times slower than planned").
+the clean-clone run of commit 4bdb85b, and the others the wall time of each ngspice run (one thread) in the
+same run, which shared the 8 cores with up to seven other runs. The whole run stays under the 150 CPU-minutes
+that a 2-core machine can carry within CI's 120 minutes, and the flow under the plan's 6 CPU-minutes. The run
+of 80a24fb took 63.9 CPU-minutes on the same machine. The host's speed matters more than any one bench. The
+clean-clone run of 430f01e, the same circuit and benches, took 173 CPU-minutes (10255 s user, 100 s system) on
+the slower machine of the earlier runs, with convert's ramp at 1508 to 1609 s a corner and the flow at 699 s,
+and a host of that speed would take CI over the budget. The calibration under the sine is paid for by the
+comparator fault's rerun at tt alone (about 270 s on that machine), the power bench's shorter run (about 60 s)
+and convert's ramp stopping a cycle sooner (about 30 s). convert got cheaper through KLU, a 2 ns largest step
+and one sample per forced decision during calibration, with the same digital weights and decisions at every
+corner (`doc/design_failures.rst`, "Whole-circuit simulation ten times slower than planned").
 
 The design notes in `doc/` give the details: `layout.rst` (the drawn MDAC, its extraction and the joined
 fingers), `design_review.rst` (the review's failing cases and the runs that cover them),
@@ -153,7 +153,7 @@ the four corners, `doc/model.rst`), `make convert-busy` (convert at tt with the 
 and 90 degrees), `make plots` (the datasheet's plots from a run's folders) and the design records in
 `mk/records.mk` and `mk/ota.mk`.
 
-`make convert` takes about 13 minutes of CPU on the machine of the run above. It first runs the model's block
+`make convert` takes about 12 minutes of CPU on the machine of the run above. It first runs the model's block
 simulations at tt (half a minute), then a calibration from power-up with a -1 dBFS sine on the input (about
 2.5 minutes), then the transistor ramp. While ngspice runs it prints the simulated clock cycle every 20 cycles
 (`convert: cycle 120 of 180 (ramp)`), and at the end the bench's figures (cal_error_lsb, the weight and gain
